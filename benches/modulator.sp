@@ -1,0 +1,86 @@
+modulator: whole Guarel macro on transistors, -6 dBFS tone at 5.078125 MHz
+* ============================================================================
+* modulator.sp  whole macro, wake-up, tone, power
+* ============================================================================
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include circuits/resonator.spice
+.include circuits/guarel.spice
+
+* -- stimulus ------------------------------------------------------------------
+.param period    = 50n
+.param ftone     = 5.078125e6
+.param amplitude = 0.15
+.param tenable   = 100n
+
+
+* -- supplies --------------------------------------------------------------------
+VDDA  vdda_src 0 {vdd}
+RDDA  vdda_src VDDA 0.5
+VDDD  vddd_src 0 {vddd}
+RDDD  vddd_src VDDD 0.5
+VBENCH vbench 0 {vddd}
+
+* -- input, references and bias current ------------------------------------------
+* -6 dBFS is 0.3 V peak differential against the 0.6 V full scale
+VINP  inp_src 0 sin({vdd/2} {amplitude}  {ftone})
+VINN  inn_src 0 sin({vdd/2} {-amplitude} {ftone})
+RINP  inp_src INP 200
+RINN  inn_src INN 200
+VRFP  refp_src 0 {vdd/2 + 0.3}
+VRFN  refn_src 0 {vdd/2 - 0.3}
+RRFP  refp_src VREFP 50
+RRFN  refn_src VREFN 50
+CRFP  VREFP 0 100p
+CRFN  VREFN 0 100p
+* the reference current comes from a pmos mirror on the bench supply, so it
+* collapses once power-down clamps the pin to the rail
+IREFB iref_diode 0 10u
+XMRF1 iref_diode iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
+XMRF2 IREF       iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
+
+* -- clock and enable --------------------------------------------------------------
+VCLK  clk_src 0 pulse(0 {vddd} {period/2} 100p 100p {period/2 - 100p} {period})
+RCLK  clk_src clk_in 100
+XCLKB CLK clk_in vbench 0 sg13g2_buf_2
+VEN   en_src 0 pwl(0 0 {tenable} 0 {tenable + 100p} {vddd})
+REN   en_src EN 100
+
+* -- sequencer -------------------------------------------------------------------
+.include benches/sequencer_cosim.inc
+
+* -- macro -------------------------------------------------------------------------
+XDUT INP INN VREFP VREFN IREF CLK PD RST DOUT VDDA VDDD 0 guarel
+CDOUT DOUT 0 20f
+CVALID VALID 0 20f
+
+.control
+* XSPICE cuts trtol to 1 for its bridges and the co-simulated sequencer,
+* which triples the time points of the analog; its events are 50 ns apart,
+* so the usual 7 serves
+set xtrtol=7
+save v(CLK) v(EN) v(VALID) v(DOUT) v(VDDA) v(VDDD) i(VDDA) i(VDDD)
++ v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbns) v(xdut.vbn) v(xdut.vcmo) v(xdut.vcmi)
++ v(xdut.outp) v(xdut.outn)
+* 100 ns before enable, then 290 clock periods
+tran 0.2n 14.6u 0 1n uic
+let time_points = length(time)
+echo "time_points = $&time_points"
+let clk = v(CLK)
+let en = v(EN)
+let valid = v(VALID)
+let dout = v(DOUT)
+let power = -(v(VDDA)*i(VDDA) + v(VDDD)*i(VDDD))
+let s_vbp = v(xdut.vbp)
+let s_vbpc = v(xdut.vbpc)
+let s_vbnc = v(xdut.vbnc)
+let s_vbns = v(xdut.vbns)
+let s_vbn = v(xdut.vbn)
+let s_vcmo = v(xdut.vcmo)
+let s_vcmi = v(xdut.vcmi)
+let s_vocm = (v(xdut.outp) + v(xdut.outn))/2
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt clk en valid dout power s_vbp s_vbpc s_vbnc s_vbns s_vbn s_vcmo s_vcmi s_vocm
+.endc
+.end

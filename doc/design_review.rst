@@ -1,0 +1,140 @@
+.. ============================================================================
+.. design_review.rst  review of the plan, findings and their cover
+.. ============================================================================
+
+Design review
+=============
+
+1. Method
+---------
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification and the plan. They worked concrete cases through it by
+hand with the plan's own loop equations and simulated nothing. A second review
+of the plan later added cases S1 to S3. Each finding below has its fix in the
+plan and names the row, bench or test that shows the fix, or the pending row
+that will show it once its part is built.
+
+2. Findings
+-----------
+
+The table lists each failing case with its severity, the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The loop is tonal. The ideal equations give 45 to 56 dB at -6 dBFS
+       across the band, and 2 of 60 cases with 0.8% leak, 10 mV offset sigma
+       and -68 dBFS noise fell below 46 dB.
+     - SNDR is taken as the minimum of 60 seeded model runs with a fixed
+       method (2^16 samples, Hann window, bin 16639, whole lobes). LFSR dither
+       at the comparator is the remedy, tried in the model first.
+     - rows ``sndr`` and ``mismatch_sndr``; both pending until the model exists
+   * - R2
+     - serious
+     - A 0.3 ns switch pole on a 3 ns loop time constant misses 0.1% in 20 ns.
+     - Loop time constant at most 2.0 ns, switch poles inside the phase
+       margin, slewing at most 1.5 ns.
+     - row ``settling`` on ``benches/integrator.sp``, which runs the OTA with
+       the resonator's own switches, capacitors and phase generator
+   * - R3
+     - serious
+     - 350 MOS for 15 min a corner overran the 120 min CI limit.
+     - At most 300 MOS and 10 min a whole-circuit corner.
+     - ``time_points`` printed by the modulator bench; CPU time and device
+       count in the README
+   * - R4
+     - serious
+     - An OTA with 0.5 V of swing at ss_cold keeps about 0.35 V at ss_hot,
+       below the peak state of k = 0.5.
+     - k = 0.4 (peak state 0.36 V) and the swing budget at both slow ends.
+     - row ``mismatch_swing`` (pending, model); ``benches/ota_dc.sp`` prints
+       the swing
+   * - R5
+     - serious
+     - With EN low and the clock held, a symmetric latch solves to its
+       metastable middle and draws tens of uA at ff_hot.
+     - PD forces the comparator into precharge and resets its SR latch; RST
+       and PD clear the DAC register and DOUT.
+     - row ``powerdown_current`` on ``benches/powerdown.sp``, which starts
+       from a running macro; ``benches/comparator.sp`` prints the PD current
+   * - R6
+     - serious
+     - An AC bench with static switches has no DC path at its summing nodes,
+       so its margins describe an unbiased amplifier.
+     - DC paths with poles three decades below crossover; the bench prints its
+       operating point.
+     - own row ``loop_bias`` (output common mode within 10 mV of VCMO);
+       ``pm_deg`` is not printed when it fails
+   * - R7
+     - serious
+     - VALID rises next to a phase edge, so the 10 mV settling row would judge
+       switching ripple, and RST released at cycle 26 left 41% of the CMFB
+       preset error.
+     - Settling is sampled 3 ns before the clock edge that ends the VALID
+       cycle, against the same point over the last 32 cycles. RST is released
+       at cycle 16, VALID at cycle 30.
+     - row ``wakeup_settling``; ``tests/test_modulator_post.py``
+   * - R8
+     - moderate
+     - At 50 dB of OTA gain a round trip loses 1.1% of the state.
+     - 60 dB at VCMO and 54 dB across the peak state at the slow corners.
+     - ``benches/ota_dc.sp`` (gain figures); row ``sndr`` (pending)
+   * - R9
+     - moderate
+     - Switches sized for ss_cold at mid-rail load the OTA with about 1 pF and
+       cost 0.2 to 0.3 mW of gate drive.
+     - Output switches are sized with the OTA and counted in its load; power
+       is split 0.60, 0.35, 0.07 and 0.03 mW.
+     - rows ``power`` and ``settling``
+   * - R10
+     - moderate
+     - The test tone's Hann lobe crosses the band edge, so an in-band sum
+       reads 0.8 dB low.
+     - Tone and image are summed over their whole lobes and kept out of the
+       noise.
+     - tests of the model's spectrum code (pending with the model)
+   * - R11
+     - moderate
+     - The transfer phase has a feedback factor near 0.45 and about 50
+       degrees where the integrating phase has 60, so it rings.
+     - The transfer phase settles to 0.1% in 20 ns with at least 50 degrees.
+     - ``settle2_ns`` of ``benches/integrator.sp`` and ``pm2_deg`` of
+       ``benches/loop.sp``, printed without a row
+   * - S1
+     - serious
+     - The model's SNDR excludes the path image and harmonics, and a single
+       tone 77.8 kHz above 5 MHz sends its third harmonic out of band. A tone
+       at 5.020 MHz folds its third harmonic into the band, and the image at
+       0.3% path mismatch costs 0.4 dB.
+     - The model counts the image as distortion and takes the minimum over
+       seeded runs with tones spread across the band, several within 26 kHz
+       of 5 MHz.
+     - row ``sndr`` (pending, model)
+   * - S2
+     - serious
+     - No bench looked at the transfer phase. Weak storage switches at
+       ss_cold could leave 1% of the charge on CF, a leak and a notch shift
+       the integrating-phase rows never see.
+     - The integrator bench and the loop bench print the transfer phase too,
+       and the model takes its leak and cross-path residue from the
+       integrator bench's round trip of each path.
+     - ``settle2_ns``, ``pm2_deg``, ``gain_a`` and ``gain_b`` of the mismatch
+       bench; the model's use of them is pending
+   * - S3
+     - serious
+     - Blocks that meet every budget (0.7% leak, 10 mV, -68 dBFS) gave 45.5 dB
+       in the plan's own runs, so the dither remedy may be needed, and it had
+       no place in the blocks, ports or power budget.
+     - The LFSR dither and the comparator's dither input are carried as an
+       open item of the model and comparator, to be tried in the model
+       first.
+     - pending row ``dither``

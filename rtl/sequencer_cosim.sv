@@ -1,0 +1,49 @@
+// ============================================================================
+// sequencer_cosim.sv  vector wrapper of the sequencer for d_cosim
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module sequencer_cosim (
+    input  logic [1:0] in,
+    output logic [2:0] out
+);
+
+    logic clk;
+    logic en_async;
+    logic pd;
+    logic rst;
+    logic valid;
+
+    // -- start-up -------------------------------------------------------------
+    // ivlng writes the first inputs before time 0 without an event, so the
+    // core would never see enable fall. Give it a falling edge at 1 ps.
+    initial begin
+        en_async = 1'b1;
+        #0.001 en_async = 1'b0;
+    end
+
+    // -- input clean-up -------------------------------------------------------
+    // The adc_bridge reports a node between its thresholds as x, and 0-x-1 is
+    // two rising edges in Verilog. Hold the last defined level instead.
+    always @(in) begin
+        if (in[1] === 1'b0 || in[1] === 1'b1)
+            clk = in[1];
+        if (in[0] === 1'b0 || in[0] === 1'b1)
+            en_async = in[0];
+    end
+
+    sequencer core (
+        .clk      (clk),
+        .en_async (en_async),
+        .pd       (pd),
+        .rst      (rst),
+        .valid    (valid)
+    );
+
+    // -- outputs --------------------------------------------------------------
+    // d_cosim drives 0 until Icarus first runs, at the first input change.
+    // pd and rst leave inverted, so that 0 already means powered down and reset.
+    assign out = {!pd, !rst, valid};
+
+endmodule
