@@ -8,32 +8,24 @@ integrator: resonator settling and path gains on transistors
 
 .param period = 50n
 
-* -- supplies --------------------------------------------------------------------
-VDDA  vdda_src 0 {vdd}
-RDDA  vdda_src VDDA 0.5
-VDDD  vddd_src 0 {vddd}
-RDDD  vddd_src VDDD 0.5
-VBENCH vbench 0 {vddd}
+* -- supplies, references and bias current ------------------------------------
+.include benches/bench_supplies.inc
 
 * -- input ---------------------------------------------------------------------------
 * -0.3 V differential with the DAC at -VFS puts the peak state, 0.36 V, into
-* each path at its first visit after reset; +0.6 V then cancels the DAC, so
-* the second visit only reads the packet back
-VINP  inp_src 0 pwl(0 {vdd/2 - 0.15} 1085n {vdd/2 - 0.15} 1085.2n {vdd/2 + 0.3})
-VINN  inn_src 0 pwl(0 {vdd/2 + 0.15} 1085n {vdd/2 + 0.15} 1085.2n {vdd/2 - 0.3})
+* a path; +0.6 V cancels the DAC, so a visit then only reads its state back.
+* The first path after reset takes a packet at its first visit (sampled
+* before 1035 ns), the second path at its third (sampled between 1235 ns and
+* 1285 ns), so that the two round-trip gains and the charge carried across
+* paths can be told apart.
+.param xlow  = {vdd/2 - 0.15}
+.param xhigh = {vdd/2 + 0.15}
+.param xfull = {vdd/2 + 0.3}
+.param xzero = {vdd/2 - 0.3}
+VINP  inp_src 0 pwl(0 {xlow}  1035n {xlow}  1035.2n {xfull} 1235n {xfull} 1235.2n {xlow}  1285n {xlow}  1285.2n {xfull})
+VINN  inn_src 0 pwl(0 {xhigh} 1035n {xhigh} 1035.2n {xzero} 1235n {xzero} 1235.2n {xhigh} 1285n {xhigh} 1285.2n {xzero})
 RINP  inp_src INP 200
 RINN  inn_src INN 200
-VRFP  refp_src 0 {vdd/2 + 0.3}
-VRFN  refn_src 0 {vdd/2 - 0.3}
-RRFP  refp_src VREFP 50
-RRFN  refn_src VREFN 50
-CRFP  VREFP 0 100p
-CRFN  VREFN 0 100p
-* the reference current comes from a pmos mirror on the bench supply, so it
-* collapses once power-down clamps the pin to the rail
-IREFB iref_diode 0 10u
-XMRF1 iref_diode iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
-XMRF2 IREF       iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
 
 * -- clock, power-down and reset ------------------------------------------------------
 * clock rises at 25 ns + k*50 ns; reset ends 2 ns before the edge at 1025 ns
@@ -57,7 +49,7 @@ CCMPN OUTN 0 20f
 
 .control
 save v(P1) v(P2) v(A1) v(OUTP) v(OUTN)
-tran 0.05n 1.35u 0 0.1n uic
+tran 0.05n 1.55u 0 0.1n uic
 let p1 = v(P1)
 let p2 = v(P2)
 let a1 = v(A1)

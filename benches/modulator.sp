@@ -14,30 +14,15 @@ modulator: whole Guarel macro on transistors, -6 dBFS tone at 5.078125 MHz
 .param tenable   = 100n
 
 
-* -- supplies --------------------------------------------------------------------
-VDDA  vdda_src 0 {vdd}
-RDDA  vdda_src VDDA 0.5
-VDDD  vddd_src 0 {vddd}
-RDDD  vddd_src VDDD 0.5
-VBENCH vbench 0 {vddd}
+* -- supplies, references and bias current ------------------------------------
+.include benches/bench_supplies.inc
 
-* -- input, references and bias current ------------------------------------------
+* -- input ---------------------------------------------------------------------
 * -6 dBFS is 0.3 V peak differential against the 0.6 V full scale
 VINP  inp_src 0 sin({vdd/2} {amplitude}  {ftone})
 VINN  inn_src 0 sin({vdd/2} {-amplitude} {ftone})
 RINP  inp_src INP 200
 RINN  inn_src INN 200
-VRFP  refp_src 0 {vdd/2 + 0.3}
-VRFN  refn_src 0 {vdd/2 - 0.3}
-RRFP  refp_src VREFP 50
-RRFN  refn_src VREFN 50
-CRFP  VREFP 0 100p
-CRFN  VREFN 0 100p
-* the reference current comes from a pmos mirror on the bench supply, so it
-* collapses once power-down clamps the pin to the rail
-IREFB iref_diode 0 10u
-XMRF1 iref_diode iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
-XMRF2 IREF       iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
 
 * -- clock and enable --------------------------------------------------------------
 VCLK  clk_src 0 pulse(0 {vddd} {period/2} 100p 100p {period/2 - 100p} {period})
@@ -65,6 +50,7 @@ save v(CLK) v(EN) v(VALID) v(DOUT) v(VDDA) v(VDDD) i(VDDA) i(VDDD)
 * 100 ns before enable, then 290 clock periods
 tran 0.2n 14.6u 0 1n uic
 let time_points = length(time)
+rusage trantime tranpoints
 echo "time_points = $&time_points"
 let clk = v(CLK)
 let en = v(EN)

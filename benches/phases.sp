@@ -11,7 +11,7 @@ Xdut clk pd p1 p1b p2 p2b p1e p2e a1 a1b a2 a2b b1 b1b b2 b2b vddd 0 phases
 * -- supplies --------------------------------------------------------------
 * the clock buffer has its own supply so that iddd is the generator alone
 Vddd vddd 0 {vddd}
-Vbuf vbuf 0 {vddd}
+Vbuf vbuf 0 {vdd}
 
 * -- clock and power-down --------------------------------------------------
 * CLK rises at 25 ns + 50 ns k. PD falls 1 ns after the rising edge at 75 ns,

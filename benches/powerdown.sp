@@ -11,29 +11,14 @@ powerdown: VDDA current of a running macro after enable falls, clock held
 .param ftone     = 5.078125e6
 .param amplitude = 0.15
 
-* -- supplies --------------------------------------------------------------------
-VDDA  vdda_src 0 {vdd}
-RDDA  vdda_src VDDA 0.5
-VDDD  vddd_src 0 {vddd}
-RDDD  vddd_src VDDD 0.5
-VBENCH vbench 0 {vddd}
+* -- supplies, references and bias current ------------------------------------
+.include benches/bench_supplies.inc
 
-* -- input, references and bias current ------------------------------------------
+* -- input ---------------------------------------------------------------------
 VINP  inp_src 0 sin({vdd/2} {amplitude}  {ftone})
 VINN  inn_src 0 sin({vdd/2} {-amplitude} {ftone})
 RINP  inp_src INP 200
 RINN  inn_src INN 200
-VRFP  refp_src 0 {vdd/2 + 0.3}
-VRFN  refn_src 0 {vdd/2 - 0.3}
-RRFP  refp_src VREFP 50
-RRFN  refn_src VREFN 50
-CRFP  VREFP 0 100p
-CRFN  VREFN 0 100p
-* the reference current comes from a pmos mirror on the bench supply, so it
-* collapses once power-down clamps the pin to the rail
-IREFB iref_diode 0 10u
-XMRF1 iref_diode iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
-XMRF2 IREF       iref_diode vbench vbench sg13_lv_pmos w=4u l=1u ng=1
 
 * -- clock and enable --------------------------------------------------------------
 * enable rises at 100 ns and falls at 2.6 us; the clock stops low after its

@@ -32,7 +32,9 @@ XDAC DIN P1 P1B P2 P2B P1E P2E RST VREFP VREFN VCMI SUMP SUMN DOUT
 
 * -- integrating capacitor CF --------------------------------------------------
 * 5 units; its output plate swings with the OTA, so the tgates are wide
-* enough to keep their pole well above the 80 MHz loop crossover
+* enough to keep their pole above the loop crossover. At ss_cold a mid-rail
+* tgate is ten times weaker than at tt, and 14u/28u was the size that
+* settled there.
 XCFP1 SUMP CFOP cap_cmim w=5.8u l=5.8u
 XCFP2 SUMP CFOP cap_cmim w=5.8u l=5.8u
 XCFP3 SUMP CFOP cap_cmim w=5.8u l=5.8u
@@ -43,10 +45,10 @@ XCFN2 SUMN CFON cap_cmim w=5.8u l=5.8u
 XCFN3 SUMN CFON cap_cmim w=5.8u l=5.8u
 XCFN4 SUMN CFON cap_cmim w=5.8u l=5.8u
 XCFN5 SUMN CFON cap_cmim w=5.8u l=5.8u
-XCFOP CFOP OUTP P1 P1B VDDA VSS tgate wn=10u wp=20u
-XCFON CFON OUTN P1 P1B VDDA VSS tgate wn=10u wp=20u
-XCFCP CFOP VCMO P2 P2B VDDA VSS tgate wn=10u wp=20u
-XCFCN CFON VCMO P2 P2B VDDA VSS tgate wn=10u wp=20u
+XCFOP CFOP OUTP P1 P1B VDDA VSS tgate wn=14u wp=28u
+XCFON CFON OUTN P1 P1B VDDA VSS tgate wn=14u wp=28u
+XCFCP CFOP VCMO P2 P2B VDDA VSS tgate wn=14u wp=28u
+XCFCN CFON VCMO P2 P2B VDDA VSS tgate wn=14u wp=28u
 
 * -- storage pairs -------------------------------------------------------------
 * each path keeps its state on its own pair (5 units each): written straight
@@ -65,8 +67,8 @@ XWAPG SAPS A2  SAPW VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XWAPE SAPW P2E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRAPG SAPS A1  SAPR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRAPE SAPR P1E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWAPO SAPO OUTP A2 A2B VDDA VSS tgate wn=10u wp=20u
-XRAPO SAPO VCMO A1 A1B VDDA VSS tgate wn=10u wp=20u
+XWAPO SAPO OUTP A2 A2B VDDA VSS tgate wn=14u wp=28u
+XRAPO SAPO VCMO A1 A1B VDDA VSS tgate wn=14u wp=28u
 XSAN1 SANS SANO cap_cmim w=5.8u l=5.8u
 XSAN2 SANS SANO cap_cmim w=5.8u l=5.8u
 XSAN3 SANS SANO cap_cmim w=5.8u l=5.8u
@@ -76,8 +78,8 @@ XWANG SANS A2  SANW VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XWANE SANW P2E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRANG SANS A1  SANR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRANE SANR P1E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWANO SANO OUTN A2 A2B VDDA VSS tgate wn=10u wp=20u
-XRANO SANO VCMO A1 A1B VDDA VSS tgate wn=10u wp=20u
+XWANO SANO OUTN A2 A2B VDDA VSS tgate wn=14u wp=28u
+XRANO SANO VCMO A1 A1B VDDA VSS tgate wn=14u wp=28u
 * path B
 XSBP1 SBPS SBPO cap_cmim w=5.8u l=5.8u
 XSBP2 SBPS SBPO cap_cmim w=5.8u l=5.8u
@@ -88,8 +90,8 @@ XWBPG SBPS B2  SBPW VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XWBPE SBPW P2E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRBPG SBPS B1  SBPR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRBPE SBPR P1E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWBPO SBPO OUTP B2 B2B VDDA VSS tgate wn=10u wp=20u
-XRBPO SBPO VCMO B1 B1B VDDA VSS tgate wn=10u wp=20u
+XWBPO SBPO OUTP B2 B2B VDDA VSS tgate wn=14u wp=28u
+XRBPO SBPO VCMO B1 B1B VDDA VSS tgate wn=14u wp=28u
 XSBN1 SBNS SBNO cap_cmim w=5.8u l=5.8u
 XSBN2 SBNS SBNO cap_cmim w=5.8u l=5.8u
 XSBN3 SBNS SBNO cap_cmim w=5.8u l=5.8u
@@ -99,8 +101,8 @@ XWBNG SBNS B2  SBNW VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XWBNE SBNW P2E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRBNG SBNS B1  SBNR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRBNE SBNR P1E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWBNO SBNO OUTN B2 B2B VDDA VSS tgate wn=10u wp=20u
-XRBNO SBNO VCMO B1 B1B VDDA VSS tgate wn=10u wp=20u
+XWBNO SBNO OUTN B2 B2B VDDA VSS tgate wn=14u wp=28u
+XRBNO SBNO VCMO B1 B1B VDDA VSS tgate wn=14u wp=28u
 
 * -- reset -----------------------------------------------------------------
 * RST shorts the outputs to each other and the summing nodes to VCMI, so

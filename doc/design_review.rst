@@ -127,8 +127,9 @@ The table lists each failing case with its severity, the fix and its cover.
      - The integrator bench and the loop bench print the transfer phase too,
        and the model takes its leak and cross-path residue from the
        integrator bench's round trip of each path.
-     - ``settle2_ns``, ``pm2_deg``, ``gain_a`` and ``gain_b`` of the mismatch
-       bench; the model's use of them is pending
+     - ``settle2_ns``, ``pm2_deg``, and ``gain_a``, ``gain_b`` and
+       ``cross_pct`` (the share CF carries into the other path) of the
+       mismatch bench; the model's use of them is pending
    * - S3
      - serious
      - Blocks that meet every budget (0.7% leak, 10 mV, -68 dBFS) gave 45.5 dB

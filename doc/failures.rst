@@ -35,3 +35,47 @@ whose summing-node side was still closed, and the same happened to CF
 through the read switch at the end of phi1. The summing-node switches of
 the storage pairs now open first, through a series switch on the early
 phase, and the next run gave 0.9950 and 0.9929 (0.21%) at tt.
+
+4. Power-down current of -10 uA
+-------------------------------
+
+The first power-down run read -9.99 uA on VDDA. In power-down the bias
+clamps the IREF pin to VDDA, and the bench fed IREF from an ideal 10 uA
+source, which then pushed its whole current into the supply. A real
+reference collapses once its pin reaches its own rail, so the benches now
+feed IREF from a pmos mirror on the bench supply, and the same run gave
+0.006 uA.
+
+5. Whole-circuit run over its time budget
+-----------------------------------------
+
+The first typical run of the whole macro passed 20 minutes of CPU before it
+was stopped, against 10 minutes a corner. XSPICE cuts trtol to 1 for its
+bridges and the co-simulated sequencer, and the deck capped the time step at
+0.5 ns. The bench now restores trtol to 7 (``set xtrtol=7``) and caps the step
+at 1 ns, and the typical run took 94,467 time points (323 a clock period) in
+about 10 minutes.
+
+6. Integrating phase slow at ss_cold
+------------------------------------
+
+The integrator bench settled in 21.5 ns at ss_cold against 20 ns, with a
+single slow exponential of about 2.9 ns while the loop itself crossed over
+at 168 MHz. The output-side tgates of CF and the storage pairs (10u/20u) sit
+near mid-rail, where at 1.08 V and -40 C neither device has much overdrive,
+and their resistance on 250 fF set the tail. They were widened to 14u/28u,
+which gave 17.2 ns at ss_cold and 15.9 ns at tt.
+
+7. Charge carried across paths read as a gain mismatch
+-------------------------------------------------------
+
+The first mismatch runs at ss_cold put the two round-trip gains 0.45% to
+0.91% apart in every sample, always with path B low, although the phase
+generator's A and B edges agreed within 10 ps. The bench had put equal
+packets into both paths and taken each gain from its own visits alone. CF
+keeps a little charge after the transfer phase and hands it to the next
+path, so a term of the other path's state entered each readback with
+opposite signs for A and B. The bench now gives the two paths their packets
+at different visits, and ``scripts/path_gain.py`` fits both gains, the
+carried share and the input residue together; at tt with mismatch the
+gains then differ by 0.03% to 0.32% and the carried share is 0.2% to 0.6%.

@@ -2,7 +2,7 @@
 # ============================================================================
 # path_gain.py  round-trip gain of each resonator path
 # ============================================================================
-"""Prints path_gain_pct, gain_a and gain_b from a mismatch run."""
+"""Prints path_gain_pct, gain_a, gain_b and cross_pct from a mismatch run."""
 
 import argparse
 import os
@@ -29,25 +29,34 @@ def held_states(time, phase1, path_a, output, guard):
     return states
 
 
-def path_gains(states):
-    """Round-trip gain of each path from its first three visits.
+def path_gains(states, packets):
+    """Round-trip gain of each path and the share of state that crosses paths.
 
-    With a constant input each visit obeys s[i+1] = -g s[i] + r, so
-    g = -(s3 - s2)/(s2 - s1) holds whatever the input residue r and the
-    state left by reset.
+    Between packets each visit obeys s[j] = -g s[j-2] + c s[j-1] + r, where g
+    is the round-trip gain of the visit's own path, c the charge that CF
+    carries over from the other path and r the input residue. The two paths
+    get their packets at different visits, so a least-squares fit over the
+    other visits tells g from c. The second visit is left out, since the
+    state its path kept through reset is not known.
     """
-    visits = {"A": [], "B": []}
-    for _, path, state in states:
-        visits[path].append(state)
-    gains = {}
-    for path, values in visits.items():
-        if len(values) < 3:
-            raise BadInput(f"path {path} has {len(values)} visits, needs 3")
-        first, second, third = values[:3]
-        if abs(second - first) < 1e-3:
-            raise BadInput(f"path {path} got no charge packet")
-        gains[path] = -(third - second) / (second - first)
-    return gains["A"], gains["B"]
+    values = [state for _, _, state in states]
+    owners = [path for _, path, _ in states]
+    if set(owners[:2]) != {"A", "B"}:
+        raise BadInput("the paths do not alternate")
+    rows, targets = [], []
+    for index in range(2, len(values)):
+        if index in packets:
+            continue
+        before = values[index - 2]
+        rows.append([-before if owners[index] == "A" else 0.0,
+                     -before if owners[index] == "B" else 0.0,
+                     values[index - 1], 1.0])
+        targets.append(values[index])
+    matrix = np.array(rows)
+    if len(rows) < 6 or np.linalg.matrix_rank(matrix) < 4:
+        raise BadInput(f"{len(values)} visits do not tell the two gains apart")
+    (gain_a, gain_b, cross, residue), *_ = np.linalg.lstsq(matrix, np.array(targets), rcond=None)
+    return gain_a, gain_b, cross, residue
 
 
 def main(argv=None):
@@ -55,17 +64,24 @@ def main(argv=None):
     parser.add_argument("path", nargs="?", default="integrator.txt", help="relative to $SIGNOFF_DIR when set")
     parser.add_argument("--guard", type=float, default=1e-9, help="state taken this long before phi1 ends, ahead of the early phase")
     parser.add_argument("--after", type=float, default=0.0, help="ignore phi1 windows that end before this time")
+    parser.add_argument("--packets", default="0,5", help="visits, counted from 0 after --after, that take a charge packet")
     args = parser.parse_args(argv)
     args.path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.path)
     try:
         time, phase1, path_a, output = read_columns(args.path, ["time", "p1", "a1", "vod"])
         states = [item for item in held_states(time, phase1, path_a, output, args.guard) if item[0] >= args.after]
-        gain_a, gain_b = path_gains(states)
+        try:
+            packets = {int(item) for item in args.packets.split(",")}
+        except ValueError:
+            raise BadInput(f"--packets {args.packets}: not a list of whole numbers") from None
+        gain_a, gain_b, cross, residue = path_gains(states, packets)
     except BadInput as error:
         print(f"path_gain.py: {error}", file=sys.stderr)
         return 1
     print(f"gain_a = {gain_a:.6f}")
     print(f"gain_b = {gain_b:.6f}")
+    print(f"cross_pct = {100 * cross:.4f}")
+    print(f"residue_mv = {1000 * residue:.4f}")
     print(f"path_gain_pct = {100 * abs(gain_a - gain_b) / (0.5 * (abs(gain_a) + abs(gain_b))):.4f}")
     return 0
 

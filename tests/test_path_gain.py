@@ -10,6 +10,26 @@ from scripts import path_gain
 PERIOD = 50e-9
 
 
+def visits(gain_a, gain_b, cross=0.0, residue=0.0, first_path="A", packet=-0.36, count=10, packets=(0, 5),
+           kept=0.0):
+    """States at the end of each phi1, s[j] = -g s[j-2] + c s[j-1] + r, packets added.
+
+    kept is the state that the second path holds from before the first visit.
+    """
+    second_path = "B" if first_path == "A" else "A"
+    gain = {"A": gain_a, "B": gain_b}
+    states = []
+    for index in range(count):
+        path = first_path if index % 2 == 0 else second_path
+        before = states[index - 2] if index >= 2 else (kept if index == 1 else 0.0)
+        previous = states[index - 1] if index >= 1 else 0.0
+        state = -gain[path] * before + cross * previous + residue
+        if index in packets:
+            state += packet
+        states.append(state)
+    return states
+
+
 def write_run(path, states, first_path="A", garble=False):
     """phi1 from 1 ns for 23 ns each period; the output holds each state from mid-phi1."""
     time = np.arange(0, len(states) * PERIOD, 0.05e-9)
@@ -29,22 +49,10 @@ def write_run(path, states, first_path="A", garble=False):
             handle.write("1e-6 1.2 x 0\n")
 
 
-def figures(capsys, path):
-    assert path_gain.main([str(path)]) == 0
+def figures(capsys, path, *extra):
+    assert path_gain.main([str(path), *extra]) == 0
     out = capsys.readouterr().out
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
-
-
-def visits(gain_a, gain_b, residue=0.0, start_a=-0.36, start_b=-0.36, periods=6):
-    """States of alternate paths, s[i+1] = -g s[i] + residue."""
-    state = {"A": start_a, "B": start_b}
-    gain = {"A": gain_a, "B": gain_b}
-    result = []
-    for index in range(periods):
-        path = "AB"[index % 2]
-        result.append(state[path])
-        state[path] = -gain[path] * state[path] + residue
-    return result
 
 
 def test_known_gains(tmp_path, capsys):
@@ -58,18 +66,38 @@ def test_known_gains(tmp_path, capsys):
 
 def test_paths_told_apart(tmp_path, capsys):
     # the same states with B first swap the two gains
-    write_run(tmp_path / "paths.txt", visits(0.995, 0.990), first_path="B")
+    write_run(tmp_path / "paths.txt", visits(0.995, 0.990, first_path="B"), first_path="B")
+    result = figures(capsys, tmp_path / "paths.txt")
+    assert result["gain_a"] == pytest.approx(0.995, abs=1e-4)
+    assert result["gain_b"] == pytest.approx(0.990, abs=1e-4)
+    write_run(tmp_path / "paths.txt", visits(0.990, 0.995, first_path="B"), first_path="B")
     result = figures(capsys, tmp_path / "paths.txt")
     assert result["gain_a"] == pytest.approx(0.990, abs=1e-4)
     assert result["gain_b"] == pytest.approx(0.995, abs=1e-4)
 
 
-def test_residue_and_reset_state_cancel(tmp_path, capsys):
-    # a 5 mV input residue and unequal starting states leave the gains alone
-    write_run(tmp_path / "paths.txt", visits(0.995, 0.990, residue=0.005, start_a=-0.35, start_b=-0.36))
+def test_cross_path_charge_is_not_a_gain_difference(tmp_path, capsys):
+    # equal gains with 0.25% carried across and a 5 mV residue
+    write_run(tmp_path / "paths.txt", visits(0.993, 0.993, cross=0.0025, residue=0.005))
+    result = figures(capsys, tmp_path / "paths.txt")
+    assert result["path_gain_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert result["cross_pct"] == pytest.approx(0.25, abs=1e-3)
+    assert result["residue_mv"] == pytest.approx(5.0, abs=1e-2)
+
+
+def test_state_kept_through_reset(tmp_path, capsys):
+    # 20 mV left in the second path does not bend the fit
+    write_run(tmp_path / "paths.txt", visits(0.995, 0.990, cross=0.003, kept=0.02))
     result = figures(capsys, tmp_path / "paths.txt")
     assert result["gain_a"] == pytest.approx(0.995, abs=1e-4)
     assert result["gain_b"] == pytest.approx(0.990, abs=1e-4)
+    assert result["cross_pct"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_sign_of_cross_term(tmp_path, capsys):
+    write_run(tmp_path / "paths.txt", visits(0.993, 0.99, cross=-0.004))
+    result = figures(capsys, tmp_path / "paths.txt")
+    assert result["cross_pct"] == pytest.approx(-0.4, abs=1e-3)
 
 
 def test_sign_of_readback(tmp_path, capsys):
@@ -90,11 +118,17 @@ def test_garbled_line_fails(tmp_path):
     assert path_gain.main([str(tmp_path / "paths.txt")]) == 1
 
 
-def test_two_visits_fail(tmp_path):
-    write_run(tmp_path / "paths.txt", visits(0.995, 0.990, periods=4))
+def test_garbled_packets_fail(tmp_path):
+    write_run(tmp_path / "paths.txt", visits(0.995, 0.990))
+    assert path_gain.main([str(tmp_path / "paths.txt"), "--packets", "0,five"]) == 1
+
+
+def test_too_few_visits_fail(tmp_path):
+    write_run(tmp_path / "paths.txt", visits(0.995, 0.990, count=5))
     assert path_gain.main([str(tmp_path / "paths.txt")]) == 1
 
 
-def test_empty_packet_fails(tmp_path):
-    write_run(tmp_path / "paths.txt", [0.0, -0.36, 0.0, 0.36, 0.0, -0.36])
-    assert path_gain.main([str(tmp_path / "paths.txt")]) == 1
+def test_one_path_without_packet_fails(tmp_path):
+    # a packet into one path only leaves the other's gain unknown
+    write_run(tmp_path / "paths.txt", visits(0.995, 0.990, packets=(0, 4)))
+    assert path_gain.main([str(tmp_path / "paths.txt"), "--packets", "0,4"]) == 1
