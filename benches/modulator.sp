@@ -13,7 +13,6 @@ modulator: whole Guarel macro on transistors, -6 dBFS tone at 5.078125 MHz
 .param amplitude = 0.15
 .param tenable   = 100n
 
-
 * -- supplies, references and bias current ------------------------------------
 .include benches/bench_supplies.inc
 
