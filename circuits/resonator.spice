@@ -12,6 +12,17 @@
 XOTA SUMN SUMP OUTP OUTN VCMO VBP VBPC VBNC VBNS VBN P1 P1B P2 P2B PD VDDA VSS
 + ota
 
+* -- capacitors and switches around it ---------------------------------------
+XNET INP INN VREFP VREFN SUMP SUMN OUTP OUTN DIN DOUT VCMO VCMI
++ P1 P1B P2 P2B P1E P2E A1 A1B A2 A2B B1 B1B B2 B2B RST VDDA VDDD VSS
++ resonator_network
+.ends resonator
+
+* The loop bench loads the OTA with this same network.
+.subckt resonator_network INP INN VREFP VREFN SUMP SUMN OUTP OUTN DIN DOUT
++ VCMO VCMI P1 P1B P2 P2B P1E P2E A1 A1B A2 A2B B1 B1B B2 B2B RST
++ VDDA VDDD VSS
+
 * -- input branch ------------------------------------------------------------
 * Ci = 2 units of 50 fF, sampled in phi2 and shorted P to N in phi1
 XINP INP DRVP P2 P2B VDDA VSS tgate wn=2u wp=4u
@@ -132,4 +143,4 @@ CWSBPS SBPS VSS 5f
 CWSBPO SBPO VSS 8f
 CWSBNS SBNS VSS 5f
 CWSBNO SBNO VSS 8f
-.ends resonator
+.ends resonator_network
