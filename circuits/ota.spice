@@ -47,14 +47,19 @@ XCSENP cmfb  OUTP cap_cmim w=5.1u l=5.1u
 XCSENN cmfb  OUTN cap_cmim w=5.1u l=5.1u
 * Refresh capacitors take VCMO - VBN in phi1 and share it in phi2. Equal to
 * the sense capacitors, so each cycle removes about half of any CMFB error.
+* The switches are written as devices so that the OTA stays a leaf cell.
 XCREFP refbp refap cap_cmim w=5.1u l=5.1u
 XCREFN refbn refan cap_cmim w=5.1u l=5.1u
-XSRCP  refap VCMO P1 P1B VDDA VSS tgate wn=0.5u wp=1u
-XSRCN  refan VCMO P1 P1B VDDA VSS tgate wn=0.5u wp=1u
+XMRCNP refap P1   VCMO  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRCPP refap P1B  VCMO  VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
+XMRCNN refan P1   VCMO  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRCPN refan P1B  VCMO  VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
 XMRBP  refbp P1   VBN   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMRBN  refbn P1   VBN   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSSHP  refap OUTP P2 P2B VDDA VSS tgate wn=0.5u wp=1u
-XSSHN  refan OUTN P2 P2B VDDA VSS tgate wn=0.5u wp=1u
+XMSHNP refap P2   OUTP  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSHPP refap P2B  OUTP  VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
+XMSHNN refan P2   OUTN  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSHPN refan P2B  OUTN  VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
 XMSBP  refbp P2   cmfb  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSBN  refbn P2   cmfb  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
