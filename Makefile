@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl modulator test check clean
+.PHONY: all setup rtl modulator test check crossings clean
 
 all: rtl
 
@@ -37,6 +37,11 @@ check: test rtl
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# -- records outside CI ------------------------------------------------------------
+# block benches at the crossings of the supply, temperature and passive ranges
+crossings: setup rtl
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build
