@@ -76,7 +76,10 @@ Cfr    x1.cmfb fr 1e-21
 Vfr    fr 0 dc 0
 
 * The bistable nodes of the DAC register and the comparator latch start
-* from one state, else the operating point does not converge.
+* from one state, and 1 TOhm from every node to ground gives the storage
+* plates of the idle path a DC level; without both the operating point
+* fails at ss_cold.
+.option rshunt=1e12
 .nodeset v(xnet.xdac.bit)=0 v(xnet.xdac.xreg.net6)={vddd} v(xnet.xdac.xreg.net5)=0
 + v(xnet.xdac.xreg.net2)={vddd} v(decp)=0 v(decn)={vddd}
 
