@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl modulator test check clean
+.PHONY: all setup rtl layout modulator test check clean
 
 all: rtl
 
@@ -21,6 +21,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 rtl: build/rtl/sequencer.vvp
 
+# -- layout ------------------------------------------------------------------
+PYTHON_EXE ?= $(PYTHON)
+
+build/gds/ota.gds: layout/ota.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/ota.py $@
+
+layout: build/gds/ota.gds
+
+doc/ota_layout.png: layout/plot_ota.py build/gds/ota.gds
+	$(PYTHON_EXE) layout/plot_ota.py build/gds/ota.gds $@
+
 # -- main run ----------------------------------------------------------------
 # whole macro on transistors at the typical corner
 modulator: setup rtl
@@ -30,7 +42,7 @@ modulator: setup rtl
 test: setup
 	$(PYTHON) -m pytest tests -q
 
-check: test rtl
+check: test rtl layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
