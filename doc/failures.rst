@@ -79,3 +79,17 @@ opposite signs for A and B. The bench now gives the two paths their packets
 at different visits, and ``scripts/path_gain.py`` fits both gains, the
 carried share and the input residue together; at tt with mismatch the
 gains then differ by 0.03% to 0.32% and the carried share is 0.2% to 0.6%.
+
+8. First OTA layout failed DRC on implants, buried layer and a top via
+-----------------------------------------------------------------------
+
+The first drawn OTA gave 49 errors in the kit's KLayout deck (``signoff run
+signoff/ota.toml --only drc``). Each pmos PCell brings its own pSD, and two
+units 0.6 um apart left 29 pSD notches under 0.31 um (pSD.b), so the script
+now draws one pSD over every pmos row. Each ntap1 brings its own nBuLay, and
+at the corners of the well tie rings the bands and sides overlapped by only
+0.18 um, which the deck read as a broken NWell and nBuLay ring (16 of
+nmosi.d); the ring sides now carry nBuLay across the corners. TopVia1 on the
+capacitor tabs sat 0.24 um from the end of TopMetal1 against 0.42 um (4 of
+TV1.d) and was moved down. The layout then had no errors and matched the
+schematic.

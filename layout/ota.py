@@ -71,6 +71,9 @@ SINKS = ["MSP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN", "MFP",
 SWITCHES_N = ["MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP", "MPDF",
               "MRBN", "MSBN", "MRCNN", "MSHNN", "MPDN"]
 REGIONS = [
+    ("VDDA", [
+        (1,  ["MSHPP", "MRCPP", "MRCPN", "MSHPN"]),
+    ]),
     ("VSS", [
         (1,  SWITCHES_N),
         (1,  SINKS),
@@ -82,10 +85,9 @@ REGIONS = [
         (2,  ["DIN", "MINP", "MINN", "MINN", "MINP", "MINP", "MINN", "MINN", "MINP", "DIN"]),
     ]),
     ("VDDA", [
-        (11, ["MTAIL"]),
         (1,  ["MPCP", "MPCN"] * 3),
         (1,  ["MTOPP", "MTOPN"] * 3),
-        (1,  ["MSHPP", "MRCPP", "MRCPN", "MSHPN"]),
+        (11, ["MTAIL"]),
     ]),
 ]
 
