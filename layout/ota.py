@@ -212,7 +212,7 @@ def device_row(y_bottom, fingers, units):
     below and its gate tracks above. Returns the top edge and half width."""
     cells, spans = [], []
     for name in units:
-        kind, width, length, count, *_ = DEVICES[name]
+        kind, width, length, *_ = DEVICES[name]
         params = {"w": f"{width * fingers:g}u", "l": f"{length:g}u", "ng": str(fingers)}
         cell = ly.create_cell(kind, "SG13_dev", params)
         diffusion = shapes_of(cell, (1, 0), 0, 0)
@@ -320,6 +320,17 @@ def capacitor_row(y):
 # ============================================================================
 cap_pins, cursor = capacitor_row(0.0)
 cursor = channel(cursor, cap_pins, up=True) + 0.6
+
+# Every finger of the table is placed exactly once, in a well on its bulk.
+placed = {name: 0 for name in DEVICES}
+for net, rows in REGIONS:
+    for fingers, units in rows:
+        for name in units:
+            placed[name] += fingers
+            kind, bulk = DEVICES[name][0], DEVICES[name][7]
+            assert bulk == (net if kind == "pmos" else "VSS"), f"{name} has its bulk on {bulk}, not {net}"
+wrong = {name: count for name, count in placed.items() if count != DEVICES[name][3]}
+assert not wrong, f"fingers placed differ from the table: {wrong}"
 
 half_core = 0.0
 regions = []
