@@ -119,10 +119,27 @@ ly.technology_name = "sg13g2"
 top = ly.create_cell("ota")
 
 LAYERS = {name: ly.layer(number, datatype) for name, (number, datatype) in {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
-    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
-    "nwell": (31, 0), "nbulay": (32, 0), "psd": (14, 0), "m2pin": (10, 2), "m3pin": (30, 2), "m3text": (30, 25),
+    "activ":    (  1,  0),
+    "poly":     (  5,  0),
+    "cont":     (  6,  0),
+    "m1":       (  8,  0),
+    "via1":     ( 19,  0),
+    "m2":       ( 10,  0),
+    "via2":     ( 29,  0),
+    "m3":       ( 30,  0),
+    "via3":     ( 49,  0),
+    "m4":       ( 50,  0),
+    "via4":     ( 66,  0),
+    "m5":       ( 67,  0),
+    "topvia1":  (125,  0),
+    "tm1":      (126,  0),
+    "nwell":    ( 31,  0),
+    "nbulay":   ( 32,  0),
+    "psd":      ( 14,  0),
+    "m2pin":    ( 10,  2),
+    "m2text":   ( 10, 25),
+    "m3pin":    ( 30,  2),
+    "m3text":   ( 30, 25),
 }.items()}
 
 
@@ -356,6 +373,8 @@ for net, start, end in regions:
 levels = {}
 for net, y, xs in tracks:
     levels.setdefault(net, set()).add(y)
+unslotted = {net for net, ys in levels.items() if len(ys) > 1} - {net for slot in SLOTS for net in slot}
+assert not unslotted, f"nets that cross bands but have no spine: {sorted(unslotted)}"
 columns = {}
 column = 0
 edge = half + 0.3 + TAP + SPINE_MARGIN
@@ -385,18 +404,17 @@ for net, xs in columns.items():
 # ============================================================================
 # Labels
 # ============================================================================
+# Ports go on the pin purpose, which Magic reads as a port; probed inner nets
+# go on the text purpose, which only names the net.
 for net in PORTS + PROBES:
     if net in columns:
-        x, y = columns[net][0], max(levels[net])
-        layer = "m3pin" if net in PORTS else "m3text"
-        if net in PORTS:
-            square("m3pin", x, y, 0.3)
+        x, y, metal = columns[net][0], max(levels[net]), "m3"
     else:
-        x, y = ends[net]
+        (x, y), metal = ends[net], "m2"
         x += 0.2
-        layer = "m2pin"
-        square("m2pin", x, y, 0.3)
-    top.shapes(LAYERS[layer]).insert(db.DText(net, db.DTrans(x, y)))
+    if net in PORTS:
+        square(metal + "pin", x, y, 0.3)
+    top.shapes(LAYERS[metal + ("pin" if net in PORTS else "text")]).insert(db.DText(net, db.DTrans(x, y)))
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 ly.write(OUTPUT)
