@@ -66,18 +66,27 @@ CAPACITORS = [
 # ============================================================================
 # Rows from the bottom up, each with its fingers per unit and its units from
 # left to right. Rows read the same mirrored with P and N exchanged.
-SINKS = ["MSP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN", "MFP",
-         "MFN", "MSP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN"]
-SWITCHES_N = ["MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP", "MPDF",
-              "MRBN", "MSBN", "MRCNN", "MSHNN", "MPDN"]
+def partner(name):
+    """The same device of the other half (MSP and MSN), or the device itself."""
+    other = name[:-1] + {"P": "N", "N": "P"}.get(name[-1], name[-1])
+    return other if other in DEVICES else name
+
+
+def mirrored(half, centre=()):
+    """A row whose right half is its left half mirrored, with P and N exchanged."""
+    return half + list(centre) + [partner(name) for name in reversed(half)]
+
+
+SINKS = mirrored(["MSP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN", "MFP"])
+SWITCHES_N = mirrored(["MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP"], ["MPDF"])
 REGIONS = [
     ("VDDA", [
-        (1,  ["MSHPP", "MRCPP", "MRCPN", "MSHPN"]),
+        (1,  mirrored(["MSHPP", "MRCPP"])),
     ]),
     ("VSS", [
         (1,  SWITCHES_N),
         (1,  SINKS),
-        (1,  ["MSCP", "MSCN"] * 9),
+        (1,  mirrored(["MSCP", "MSCN"] * 4 + ["MSCP"])),
         (2,  ["MNCP", "MNCN"] * 3),
     ]),
     ("tail", [
