@@ -292,6 +292,8 @@ def tap_band(y, net, half):
     """A horizontal tie strip across the core, strapped to a Metal2 track."""
     kind = "ptap1" if net == "VSS" else "ntap1"
     pcell(kind, {"w": f"{2 * half:g}u", "l": f"{TAP:g}u"}, -half, y)
+    if kind == "ptap1":
+        box("psd", -half - TAP - 0.33, y - 0.03, half + TAP + 0.33, y + TAP + 0.03)
     track_y = snap(y + TAP / 2)
     x = -half + 0.5
     while x < half - 0.4:
@@ -308,6 +310,8 @@ def tap_sides(y1, y2, net, half):
         box("m1", x + 0.08, y1 + 0.2, x + TAP - 0.08, y2 - 0.2)
         if kind == "ntap1":
             box("nbulay", x - 0.24, y1 - 0.24, x + TAP + 0.24, y2 + 0.24)
+        else:
+            box("psd", x - 0.03, y1 - 0.03, x + TAP + 0.03, y2 + 0.03)
     box("m1", -half - TAP - 0.22, y1 + 0.2, -half + 0.5, y1 + TAP - 0.2)
     box("m1", -half - TAP - 0.22, y2 - TAP + 0.2, -half + 0.5, y2 - 0.2)
     box("m1", half - 0.5, y1 + 0.2, half + TAP + 0.22, y1 + TAP - 0.2)
@@ -363,17 +367,22 @@ regions = []
 for net, rows in REGIONS:
     start = cursor
     cursor += TAP + 0.8
-    for fingers, units in rows:
+    inner = []
+    for index, (fingers, units) in enumerate(rows):
+        if index:
+            inner.append(cursor)
+            cursor += TAP + 0.8
         cursor, half = device_row(cursor, fingers, units)
         half_core = max(half_core, half)
         cursor += 0.3
-    regions.append((net, start, cursor))
+    regions.append((net, start, cursor, inner))
     cursor += TAP + WELL_GAP
 
 half = snap(half_core + RING_MARGIN)
-for net, start, end in regions:
-    tap_band(start, net, half)
-    tap_band(end, net, half)
+# Ties run between all rows too, since LU.a and LU.b allow 20 um to the nearest.
+for net, start, end, inner in regions:
+    for y in [start, *inner, end]:
+        tap_band(y, net, half)
     tap_sides(start, end + TAP, net, half)
     if net != "VSS":
         box("nwell", -half - TAP - 0.9, start - 0.6, half + TAP + 0.9, end + TAP + 0.6)
@@ -418,6 +427,11 @@ for net, xs in columns.items():
 for net in PORTS + PROBES:
     if net in columns:
         x, y, metal = columns[net][0], max(levels[net]), "m3"
+    elif net not in ends:
+        # A port that no device uses keeps a pin of its own on the top edge.
+        unused = [name for name in PORTS[:PORTS.index(net)] if name not in ends]
+        x, y, metal = snap(-half + 1.0 + 1.5 * len(unused)), cursor, "m3"
+        box("m3", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
     else:
         (x, y), metal = ends[net], "m2"
         x += 0.2
