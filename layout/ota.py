@@ -64,8 +64,6 @@ CAPACITORS = [
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Rows from the bottom up, each with its fingers per unit and its units from
-# left to right. Rows read the same mirrored with P and N exchanged.
 def partner(name):
     """The same device of the other half (MSP and MSN), or the device itself."""
     other = name[:-1] + {"P": "N", "N": "P"}.get(name[-1], name[-1])
@@ -77,6 +75,8 @@ def mirrored(half, centre=()):
     return half + list(centre) + [partner(name) for name in reversed(half)]
 
 
+# Regions from the bottom up, each a well with its tie net and its rows; a row
+# gives its fingers per unit and its units from left to right.
 SINKS = mirrored(["MSP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN", "MFP"])
 SWITCHES_N = mirrored(["MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP"], ["MPDF"])
 REGIONS = [
@@ -87,15 +87,16 @@ REGIONS = [
         (1,  SWITCHES_N),
         (1,  SINKS),
         (1,  mirrored(["MSCP", "MSCN"] * 4 + ["MSCP"])),
-        (2,  ["MNCP", "MNCN"] * 3),
+        (2,  mirrored(["MNCP", "MNCN", "MNCP"])),
     ]),
     ("tail", [
-        (1,  ["MICP", "MICN"] * 4),
+        (1,  mirrored(["MICP", "MICN"] * 2)),
+        # common centroid, with dummies
         (2,  ["DIN", "MINP", "MINN", "MINN", "MINP", "MINP", "MINN", "MINN", "MINP", "DIN"]),
     ]),
     ("VDDA", [
-        (1,  ["MPCP", "MPCN"] * 3),
-        (1,  ["MTOPP", "MTOPN"] * 3),
+        (1,  mirrored(["MPCP", "MPCN", "MPCP"])),
+        (1,  mirrored(["MTOPP", "MTOPN", "MTOPP"])),
         (11, ["MTAIL"]),
     ]),
 ]
@@ -326,17 +327,17 @@ def capacitor_row(y):
         x_center = (index - (count - 1) / 2) * CAP_PITCH
         x0 = snap(x_center - width / 2)
         pcell("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}, x0, y)
-        mirrored = x_center > 0
+        right_half = x_center > 0
         plate_top = y + length + 0.6
 
         # bottom plate tab on Metal5
-        minus_x = snap(x0 + width - 0.4 if mirrored else x0 + 0.4)
+        minus_x = snap(x0 + width - 0.4 if right_half else x0 + 0.4)
         box("m5", minus_x - 0.4, plate_top - 0.1, minus_x + 0.4, plate_top + 1.2)
         stack(minus_x, plate_top + 0.8)
         pins.append((minus, minus_x, "m3", plate_top + 0.8))
 
         # top plate tab on TopMetal1 down to a Metal5 island
-        plus_x = snap(x0 + 1.7 if mirrored else x0 + width - 1.7)
+        plus_x = snap(x0 + 1.7 if right_half else x0 + width - 1.7)
         box("tm1", plus_x - 0.82, y + length - 1.0, plus_x + 0.82, plate_top + 1.9)
         box("m5", plus_x - 0.82, plate_top + 0.5, plus_x + 0.82, plate_top + 1.9)
         square("topvia1", plus_x, plate_top + 1.2, 0.42)
