@@ -11,37 +11,29 @@ XMINVN pdb   PD   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * -- reference branch ---------------------------------------------------------
 * PMOS switch: an NMOS one runs out of Vgs at ss_cold with VBNS near 0.6 V.
 XMREFSW IREF PD   VBNS  VDDA sg13_lv_pmos w=4u   l=0.13u ng=1
-* 10 uA across RNS puts the sink replica at the OTA sink Vds
-XRNS   VBNS  VBN  VSS   rppd w=0.5u l=38u
-* one finger of an OTA sink cascode
-XMRC   VBN   VBNS nref  VSS  sg13_lv_nmos w=5u   l=0.3u  ng=1
-* one finger of an OTA sink
-XMR    nref  VBN  VSS   VSS  sg13_lv_nmos w=7.5u l=0.5u  ng=1
+* 10 uA across RNS puts the sink replica, and through the cascode amplifiers
+* every OTA sink, at about 0.15 V Vds (ss_hot)
+XRNS   VBNS  VBN  VSS   rppd w=0.5u l=23u
+XMRC   VBN   VBNS VBNC  VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2
+* one unit of an OTA sink
+XMR    VBNC  VBN  VSS   VSS  sg13_lv_nmos w=10u  l=0.5u  ng=1
 
 * -- pmos bias branch ---------------------------------------------------------
-XM3    n3    VBN  VSS   VSS  sg13_lv_nmos w=7.5u l=0.5u  ng=1
-XM3C   VBPC  VBNS n3    VSS  sg13_lv_nmos w=5u   l=0.3u  ng=1
-* 10 uA across RP puts the top-source replica at 0.21 V Vsd
-XRP    VBP   VBPC VSS   rppd w=0.5u l=39u
-* one finger of an OTA pmos cascode
-XMP3C  VBP   VBPC p3    VDDA sg13_lv_pmos w=10u  l=0.5u  ng=1
-* one finger of an OTA top source
-XMP3   p3    VBP  VDDA  VDDA sg13_lv_pmos w=10u  l=1u    ng=1
-
-* -- nmos cascode bias --------------------------------------------------------
-* half a top-source finger, 5 uA
-XMP4   VBNC  VBP  VDDA  VDDA sg13_lv_pmos w=5u   l=1u    ng=1
-* RNC lifts VBNC by the fold-node voltage, 0.27 V, above the cascode Vgs
-XRNC   VBNC  n4   VSS   rppd w=0.5u l=104u
-* one finger of an OTA nmos cascode
-XMN4   n4    n4   VSS   VSS  sg13_lv_nmos w=5u   l=0.3u  ng=1
+XM3    n3    VBN  VSS   VSS  sg13_lv_nmos w=10u  l=0.5u  ng=1
+XM3C   VBPC  VBNS n3    VSS  sg13_lv_nmos w=20u  l=0.5u  ng=2
+* 10 uA across RP puts the top-source replica at about 0.13 V Vsd
+XRP    VBP   VBPC VSS   rppd w=0.5u l=22u
+* one unit of an OTA pmos cascode
+XMP3C  VBP   VBPC p3    VDDA sg13_lv_pmos w=40u  l=0.5u  ng=4
+* one unit of an OTA top source
+XMP3   p3    VBP  VDDA  VDDA sg13_lv_pmos w=40u  l=0.5u  ng=4
 
 * -- common-mode references ---------------------------------------------------
 * Divider of 47 kOhm: 26 uA, 12 kOhm seen from VCMO and 9 kOhm from VCMI.
-* VCMO sits at 0.507 VDDA, the middle of the OTA output swing.
+* VCMO sits at 0.494 VDDA, the middle of the OTA output swing at ss_hot.
 XMDIV  div   PD   VDDA  VDDA sg13_lv_pmos w=4u   l=0.13u ng=1
-XRTOP  div   VCMO VSS   rppd w=0.5u l=44u
-XRMID  VCMO  VCMI VSS   rppd w=0.5u l=23u
+XRTOP  div   VCMO VSS   rppd w=0.5u l=45.5u
+XRMID  VCMO  VCMI VSS   rppd w=0.5u l=21.5u
 XRBOT  VCMI  VSS  VSS   rppd w=0.5u l=23u
 * 1.35 pF each. A 30 fC kick on both moves each by 24 mV and leaves 7 to 9 mV
 * at the end of a 23 ns phase; a stiffer divider would exceed the bias power.

@@ -5,41 +5,54 @@
 .subckt ota INP INN OUTP OUTN VCMO VBP VBPC VBNC VBNS VBN P1 P1B P2 P2B PD VDDA VSS
 
 * -- input pair ---------------------------------------------------------------
-* 11 fingers of the top-source unit: 117 uA, so 58 uA per input device
-XMTAIL tail  VBP  VDDA  VDDA sg13_lv_pmos w=110u l=1u   ng=11
-* near weak inversion for gm/Id of 17; l=0.3u keeps the gate load down
-XMINP  drn   INP  tail  tail sg13_lv_pmos w=64u  l=0.3u ng=8
-XMINN  drp   INN  tail  tail sg13_lv_pmos w=64u  l=0.3u ng=8
+* 16 top-source units: 160 uA, so 80 uA per input device
+XMTAIL tail  VBP  VDDA  VDDA sg13_lv_pmos w=640u l=0.5u ng=64
+* near weak inversion for a high gm/Id; l=0.3u keeps the gate load down
+XMINP  drn   INP  tail  tail sg13_lv_pmos w=80u  l=0.3u ng=10
+XMINN  drp   INN  tail  tail sg13_lv_pmos w=80u  l=0.3u ng=10
 * Gate on VSS: the pair's own ro would otherwise cap the fold-node resistance.
-XMICN  foldn VSS  drn   tail sg13_lv_pmos w=32u  l=0.13u ng=4
-XMICP  foldp VSS  drp   tail sg13_lv_pmos w=32u  l=0.13u ng=4
+XMICN  foldn VSS  drn   tail sg13_lv_pmos w=40u  l=0.13u ng=5
+XMICP  foldp VSS  drp   tail sg13_lv_pmos w=40u  l=0.13u ng=5
 
 * -- top sources and pmos cascodes -------------------------------------------
-* Each top source carries half the current of one input device. This doubles
-* the output resistance; the cascode on the steered side then cuts off while
-* slewing, which still leaves (58 + 30) uA/CL of differential slew.
-* 10u fingers as in the bias replica, since Vth shifts with finger width
-XMTOPP topp  VBP  VDDA  VDDA sg13_lv_pmos w=30u  l=1u   ng=3
-XMTOPN topn  VBP  VDDA  VDDA sg13_lv_pmos w=30u  l=1u   ng=3
-* 1 uA/um for a Vdsat near 0.15 V at the upper swing edge
-XMPCP  OUTP  VBPC topp  VDDA sg13_lv_pmos w=30u  l=0.5u ng=3
-XMPCN  OUTN  VBPC topn  VDDA sg13_lv_pmos w=30u  l=0.5u ng=3
+* Each top source carries half the current of one input device. The cascode
+* on the steered side cuts off while slewing, which still leaves
+* (80 + 40) uA/CL of differential slew.
+* 40u/0.5u units of 10 uA, W/L of 80 so that 0.13 V of Vsd suffices at ss_hot
+XMTOPP topp  VBP  VDDA  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
+XMTOPN topn  VBP  VDDA  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
+XMPCP  OUTP  VBPC topp  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
+XMPCN  OUTN  VBPC topn  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
 
-* -- nmos cascodes -------------------------------------------------------------
-* 5u fingers as in the VBNC replica; l=0.3u keeps the fold-node pole high
-XMNCP  OUTP  VBNC foldp VSS  sg13_lv_nmos w=30u  l=0.3u ng=6
-XMNCN  OUTN  VBNC foldn VSS  sg13_lv_nmos w=30u  l=0.3u ng=6
+* -- regulated nmos cascodes ---------------------------------------------------
+* A third stacked nmos does not fit in 1.08 V, and a lone sink near 0.15 V
+* has a gm/gds under 10, so each cascode gate is driven by its own amplifier
+* that holds the fold node at VBNC instead.
+XMNCP  OUTP  ncgp foldp VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
+XMNCN  OUTN  ncgn foldn VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
 
-* -- cascoded sinks -----------------------------------------------------------
-* The sinks are cascoded because sg13_lv_nmos has an Early voltage near 1 V
-* at 0.15 V Vds, and a single sink would limit the gain.
-XMSCP  foldp VBNS sinkp VSS  sg13_lv_nmos w=45u  l=0.3u ng=9
-XMSCN  foldn VBNS sinkn VSS  sg13_lv_nmos w=45u  l=0.3u ng=9
-* 7.5u fingers of 10 uA each: four fixed, five on the CMFB node
-XMSP   sinkp VBN  VSS   VSS  sg13_lv_nmos w=30u  l=0.5u ng=4
-XMSN   sinkn VBN  VSS   VSS  sg13_lv_nmos w=30u  l=0.5u ng=4
-XMFP   sinkp cmfb VSS   VSS  sg13_lv_nmos w=37.5u l=0.5u ng=5
-XMFN   sinkn cmfb VSS   VSS  sg13_lv_nmos w=37.5u l=0.5u ng=5
+* -- sinks --------------------------------------------------------------------
+* 10u/0.5u units of 10 uA: five fixed, seven on the CMFB node. Short gates
+* keep the CMFB node load small next to the 40 fF sense capacitors.
+XMSP   foldp VBN  VSS   VSS  sg13_lv_nmos w=50u  l=0.5u ng=5
+XMSN   foldn VBN  VSS   VSS  sg13_lv_nmos w=50u  l=0.5u ng=5
+XMFP   foldp cmfb VSS   VSS  sg13_lv_nmos w=70u  l=0.5u ng=7
+XMFN   foldn cmfb VSS   VSS  sg13_lv_nmos w=70u  l=0.5u ng=7
+
+* -- cascode amplifiers ---------------------------------------------------------
+* PMOS pair, since the fold node sits near 0.15 V. Its output must stay above
+* the cascode gate, so the inputs run at a higher current density than the
+* cascodes and their Vsg is the larger one.
+XMATP  atp   VBP  VDDA  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
+XMAIP  ncgp  foldp atp  VDDA sg13_lv_pmos w=4u   l=0.5u ng=1
+XMARP  amp   VBNC atp   VDDA sg13_lv_pmos w=4u   l=0.5u ng=1
+XMADP  amp   amp  VSS   VSS  sg13_lv_nmos w=4u   l=2u   ng=1
+XMAMP  ncgp  amp  VSS   VSS  sg13_lv_nmos w=4u   l=2u   ng=1
+XMATN  atn   VBP  VDDA  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
+XMAIN  ncgn  foldn atn  VDDA sg13_lv_pmos w=4u   l=0.5u ng=1
+XMARN  amn   VBNC atn   VDDA sg13_lv_pmos w=4u   l=0.5u ng=1
+XMADN  amn   amn  VSS   VSS  sg13_lv_nmos w=4u   l=2u   ng=1
+XMAMN  ncgn  amn  VSS   VSS  sg13_lv_nmos w=4u   l=2u   ng=1
 
 * -- common-mode feedback -----------------------------------------------------
 * sense capacitors, 40 fF, top plate on the CMFB node

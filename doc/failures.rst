@@ -79,3 +79,16 @@ opposite signs for A and B. The bench now gives the two paths their packets
 at different visits, and ``scripts/path_gain.py`` fits both gains, the
 carried share and the input residue together; at tt with mismatch the
 gains then differ by 0.03% to 0.32% and the carried share is 0.2% to 0.6%.
+
+8. OTA out of headroom at 1.08 V
+--------------------------------
+
+The OTA with cascoded sinks gave 57.3 dB of gain and 366 mV of swing on
+``ota_dc`` at ss_hot, against 60 dB and 500 mV. Sweeps of single devices at
+ss_hot showed that sg13_lv_nmos keeps a gm/gds under 15 near 0.15 V of Vds at
+any length up to 4 um, so a lone long sink cannot replace the sink cascode
+(49 dB in the same bench). The sink cascode was dropped and each nmos cascode
+gate is now driven by a small pmos-input amplifier that holds its fold node at
+VBNC. This gave 61.9 dB and 550 mV on ``ota_dc`` at ss_hot, but the
+differential loop of ``loop`` at ss_cold fell to 58.3 degrees against 60, with
+its crossover at 169 MHz. The phase margin is not mended yet.
