@@ -106,3 +106,13 @@ nmosi.d); the ring sides now carry nBuLay across the corners. TopVia1 on the
 capacitor tabs sat 0.24 um from the end of TopMetal1 against 0.42 um (4 of
 TV1.d) and was moved down. The layout then had no errors and matched the
 schematic.
+
+10. Extracted OTA with regulated cascodes short of phase margin
+---------------------------------------------------------------
+
+The drawn OTA with regulated nmos cascodes, extracted with its wiring
+capacitance (926 fF in all), gave 56.6 degrees on ``loop`` at ss_cold against
+60, 1.7 degrees below the schematic's 58.3. At ff_hot the output common mode
+sat 13.6 mV from VCMO on the extracted netlist and on the schematic alike, so
+the bench printed no phase margin there. Both come from the circuit rather
+than the layout, and are not mended yet.

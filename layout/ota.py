@@ -18,24 +18,32 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds"
 # ============================================================================
 # name      type    finger w  l     fingers  d      g      s      b
 DEVICES = {
-    "MTAIL": ("pmos", 10.0, 1.0,  11, "tail",  "VBP",  "VDDA", "VDDA"),
-    "MINP":  ("pmos", 8.0,  0.3,  8,  "drn",   "INP",  "tail", "tail"),
-    "MINN":  ("pmos", 8.0,  0.3,  8,  "drp",   "INN",  "tail", "tail"),
-    "DIN":   ("pmos", 8.0,  0.3,  4,  "tail",  "tail", "tail", "tail"),
-    "MICN":  ("pmos", 8.0,  0.13, 4,  "foldn", "VSS",  "drn",  "tail"),
-    "MICP":  ("pmos", 8.0,  0.13, 4,  "foldp", "VSS",  "drp",  "tail"),
-    "MTOPP": ("pmos", 10.0, 1.0,  3,  "topp",  "VBP",  "VDDA", "VDDA"),
-    "MTOPN": ("pmos", 10.0, 1.0,  3,  "topn",  "VBP",  "VDDA", "VDDA"),
-    "MPCP":  ("pmos", 10.0, 0.5,  3,  "OUTP",  "VBPC", "topp", "VDDA"),
-    "MPCN":  ("pmos", 10.0, 0.5,  3,  "OUTN",  "VBPC", "topn", "VDDA"),
-    "MNCP":  ("nmos", 5.0,  0.3,  6,  "OUTP",  "VBNC", "foldp", "VSS"),
-    "MNCN":  ("nmos", 5.0,  0.3,  6,  "OUTN",  "VBNC", "foldn", "VSS"),
-    "MSCP":  ("nmos", 5.0,  0.3,  9,  "foldp", "VBNS", "sinkp", "VSS"),
-    "MSCN":  ("nmos", 5.0,  0.3,  9,  "foldn", "VBNS", "sinkn", "VSS"),
-    "MSP":   ("nmos", 7.5,  0.5,  4,  "sinkp", "VBN",  "VSS",  "VSS"),
-    "MSN":   ("nmos", 7.5,  0.5,  4,  "sinkn", "VBN",  "VSS",  "VSS"),
-    "MFP":   ("nmos", 7.5,  0.5,  5,  "sinkp", "cmfb", "VSS",  "VSS"),
-    "MFN":   ("nmos", 7.5,  0.5,  5,  "sinkn", "cmfb", "VSS",  "VSS"),
+    "MTAIL": ("pmos", 10.0, 0.5,  64, "tail",  "VBP",  "VDDA", "VDDA"),
+    "MINP":  ("pmos", 8.0,  0.3,  10, "drn",   "INP",  "tail", "tail"),
+    "MINN":  ("pmos", 8.0,  0.3,  10, "drp",   "INN",  "tail", "tail"),
+    "DIN":   ("pmos", 8.0,  0.3,  8,  "tail",  "tail", "tail", "tail"),
+    "MICN":  ("pmos", 8.0,  0.13, 5,  "foldn", "VSS",  "drn",  "tail"),
+    "MICP":  ("pmos", 8.0,  0.13, 5,  "foldp", "VSS",  "drp",  "tail"),
+    "MTOPP": ("pmos", 10.0, 0.5,  16, "topp",  "VBP",  "VDDA", "VDDA"),
+    "MTOPN": ("pmos", 10.0, 0.5,  16, "topn",  "VBP",  "VDDA", "VDDA"),
+    "MPCP":  ("pmos", 10.0, 0.5,  16, "OUTP",  "VBPC", "topp", "VDDA"),
+    "MPCN":  ("pmos", 10.0, 0.5,  16, "OUTN",  "VBPC", "topn", "VDDA"),
+    "MNCP":  ("nmos", 10.0, 0.5,  4,  "OUTP",  "ncgp", "foldp", "VSS"),
+    "MNCN":  ("nmos", 10.0, 0.5,  4,  "OUTN",  "ncgn", "foldn", "VSS"),
+    "MSP":   ("nmos", 10.0, 0.5,  5,  "foldp", "VBN",  "VSS",  "VSS"),
+    "MSN":   ("nmos", 10.0, 0.5,  5,  "foldn", "VBN",  "VSS",  "VSS"),
+    "MFP":   ("nmos", 10.0, 0.5,  7,  "foldp", "cmfb", "VSS",  "VSS"),
+    "MFN":   ("nmos", 10.0, 0.5,  7,  "foldn", "cmfb", "VSS",  "VSS"),
+    "MATP":  ("pmos", 10.0, 0.5,  16, "atp",   "VBP",  "VDDA", "VDDA"),
+    "MATN":  ("pmos", 10.0, 0.5,  16, "atn",   "VBP",  "VDDA", "VDDA"),
+    "MAIP":  ("pmos", 4.0,  0.5,  1,  "ncgp",  "foldp", "atp", "VDDA"),
+    "MAIN":  ("pmos", 4.0,  0.5,  1,  "ncgn",  "foldn", "atn", "VDDA"),
+    "MARP":  ("pmos", 4.0,  0.5,  1,  "amp",   "VBNC", "atp",  "VDDA"),
+    "MARN":  ("pmos", 4.0,  0.5,  1,  "amn",   "VBNC", "atn",  "VDDA"),
+    "MADP":  ("nmos", 4.0,  2.0,  1,  "amp",   "amp",  "VSS",  "VSS"),
+    "MADN":  ("nmos", 4.0,  2.0,  1,  "amn",   "amn",  "VSS",  "VSS"),
+    "MAMP":  ("nmos", 4.0,  2.0,  1,  "ncgp",  "amp",  "VSS",  "VSS"),
+    "MAMN":  ("nmos", 4.0,  2.0,  1,  "ncgn",  "amn",  "VSS",  "VSS"),
     "MRCNP": ("nmos", 0.5,  0.13, 1,  "refap", "P1",   "VCMO", "VSS"),
     "MRCPP": ("pmos", 1.0,  0.13, 1,  "refap", "P1B",  "VCMO", "VDDA"),
     "MRCNN": ("nmos", 0.5,  0.13, 1,  "refan", "P1",   "VCMO", "VSS"),
@@ -77,7 +85,7 @@ def mirrored(half, centre=()):
 
 # Regions from the bottom up, each a well with its tie net and its rows; a row
 # gives its fingers per unit and its units from left to right.
-SINKS = mirrored(["MSP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN", "MFP"])
+SINKS = mirrored(["MSP", "MFN", "MFP", "MSN", "MFP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN"])
 SWITCHES_N = mirrored(["MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP"], ["MPDF"])
 REGIONS = [
     ("VDDA", [
@@ -85,27 +93,32 @@ REGIONS = [
     ]),
     ("VSS", [
         (1,  SWITCHES_N),
+        (1,  mirrored(["MADP", "MAMP"])),
         (1,  SINKS),
-        (1,  mirrored(["MSCP", "MSCN"] * 4 + ["MSCP"])),
-        (2,  mirrored(["MNCP", "MNCN", "MNCP"])),
+        (2,  mirrored(["MNCP", "MNCN"])),
     ]),
     ("tail", [
-        (1,  mirrored(["MICP", "MICN"] * 2)),
-        # common centroid, with dummies
-        (2,  ["DIN", "MINP", "MINN", "MINN", "MINP", "MINP", "MINN", "MINN", "MINP", "DIN"]),
+        (1,  mirrored(["MICP", "MICN"] * 2 + ["MICP"])),
+        # common centroid over two rows, with dummies
+        (2,  ["DIN", "MINP", "MINN", "MINP", "MINN", "MINP", "DIN"]),
+        (2,  ["DIN", "MINN", "MINP", "MINN", "MINP", "MINN", "DIN"]),
     ]),
     ("VDDA", [
-        (1,  mirrored(["MPCP", "MPCN", "MPCP"])),
-        (1,  mirrored(["MTOPP", "MTOPN", "MTOPP"])),
-        (11, ["MTAIL"]),
+        (1,  mirrored(["MAIP", "MARP"])),
+        (2,  mirrored(["MPCP", "MPCN"] * 4)),
+        (2,  mirrored(["MTOPP", "MTOPN", "MATP", "MATN"] * 2)),
+        (2,  mirrored(["MTOPP", "MTOPN", "MATP", "MATN"] * 2)),
+        (4,  ["MTAIL"] * 8),
+        (4,  ["MTAIL"] * 8),
     ]),
 ]
 
 # Nets that cross bands run on Metal3 spines beside the core. P-side nets take
 # the left, N-side nets the right, and shared nets both, at mirrored columns.
 SLOTS = [("VDDA",), ("VSS",), ("tail",), ("VBP",), ("VBN",), ("VCMO",), ("cmfb",),
-         ("topp", "topn"), ("drp", "drn"), ("foldp", "foldn"), ("sinkp", "sinkn"),
-         ("OUTP", "OUTN"), ("refap", "refan"), ("refbp", "refbn")]
+         ("topp", "topn"), ("drp", "drn"), ("foldp", "foldn"),
+         ("OUTP", "OUTN"), ("refap", "refan"), ("refbp", "refbn"),
+         ("ncgp", "ncgn"), ("atp", "atn"), ("amp", "amn"), ("VBNC",), ("INN", "INP")]
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCMO", "VBP", "VBPC", "VBNC", "VBNS", "VBN",
          "P1", "P1B", "P2", "P2B", "PD", "VDDA", "VSS"]
