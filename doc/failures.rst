@@ -79,3 +79,40 @@ opposite signs for A and B. The bench now gives the two paths their packets
 at different visits, and ``scripts/path_gain.py`` fits both gains, the
 carried share and the input residue together; at tt with mismatch the
 gains then differ by 0.03% to 0.32% and the carried share is 0.2% to 0.6%.
+
+8. OTA out of headroom at 1.08 V
+--------------------------------
+
+The OTA with cascoded sinks gave 57.3 dB of gain and 366 mV of swing on
+``ota_dc`` at ss_hot, against 60 dB and 500 mV. Sweeps of single devices at
+ss_hot showed that sg13_lv_nmos keeps a gm/gds under 15 near 0.15 V of Vds at
+any length up to 4 um, so a lone long sink cannot replace the sink cascode
+(49 dB in the same bench). The sink cascode was dropped and each nmos cascode
+gate is now driven by a small pmos-input amplifier that holds its fold node at
+VBNC. This gave 61.9 dB and 550 mV on ``ota_dc`` at ss_hot, but the
+differential loop of ``loop`` at ss_cold fell to 58.3 degrees against 60, with
+its crossover at 169 MHz. The phase margin is not mended yet.
+
+9. First OTA layout failed DRC on implants, buried layer and a top via
+-----------------------------------------------------------------------
+
+The first drawn OTA gave 49 errors in the kit's KLayout deck (``signoff run
+signoff/ota.toml --only drc``). Each pmos PCell brings its own pSD, and two
+units 0.6 um apart left 29 pSD notches under 0.31 um (pSD.b), so the script
+now draws one pSD over every pmos row. Each ntap1 brings its own nBuLay, and
+at the corners of the well tie rings the bands and sides overlapped by only
+0.18 um, which the deck read as a broken NWell and nBuLay ring (16 of
+nmosi.d); the ring sides now carry nBuLay across the corners. TopVia1 on the
+capacitor tabs sat 0.24 um from the end of TopMetal1 against 0.42 um (4 of
+TV1.d) and was moved down. The layout then had no errors and matched the
+schematic.
+
+10. Extracted OTA with regulated cascodes short of phase margin
+---------------------------------------------------------------
+
+The drawn OTA with regulated nmos cascodes, extracted with its wiring
+capacitance (926 fF in all), gave 56.6 degrees on ``loop`` at ss_cold against
+60, 1.7 degrees below the schematic's 58.3. At ff_hot the output common mode
+sat 13.6 mV from VCMO on the extracted netlist and on the schematic alike, so
+the bench printed no phase margin there. Both come from the circuit rather
+than the layout, and are not mended yet.
