@@ -43,6 +43,9 @@ CVALID VALID 0 20f
 * which triples the time points of the analog; its events are 50 ns apart,
 * so the usual 7 serves
 set xtrtol=7
+* reltol 1e-3 halves the time points of this run; at tt it moved the tone by
+* 0.003 dB and the wake-up settling by 0.06 mV against 1e-4
+option reltol=1e-3
 save v(CLK) v(EN) v(VALID) v(DOUT) v(VDDA) v(VDDD) i(VDDA) i(VDDD)
 + v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbns) v(xdut.vbn) v(xdut.vcmo) v(xdut.vcmi)
 + v(xdut.outp) v(xdut.outn)
