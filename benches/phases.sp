@@ -122,7 +122,8 @@ echo "glitches = $&glitches"
 * early phase's falling edge, which is early by design.
 let gap_lo = 1
 let gap_hi = 0
-let early_lo = 1
+let lead_lo = 1
+let lead_hi = 0
 let skew_hi = 0
 let edge_hi = 0
 let w = 0
@@ -184,7 +185,8 @@ while w < 12
   meas tran tearly when v($offe)=$&vh fall=1 td=$&tw
   meas tran tedge trig v($offe) val=$&vhi fall=1 td=$&tw targ v($offe) val=$&vlo fall=1 td=$&tw
   let edge_hi = max(edge_hi, tedge)
-  let early_lo = min(early_lo, tmain - tearly)
+  let lead_lo = min(lead_lo, tmain - tearly)
+  let lead_hi = max(lead_hi, tmain - tearly)
   let off_last = max(off_last, tearly)
 
   * incoming family
@@ -218,12 +220,14 @@ end
 
 let gap_min_ns = 1e9*gap_lo
 let gap_max_ns = 1e9*gap_hi
-let early_ns = 1e9*early_lo
+let early_lead_min_ns = 1e9*lead_lo
+let early_lead_max_ns = 1e9*lead_hi
 let rise_skew_ns = 1e9*skew_hi
 let edge_ns = 1e9*edge_hi
 echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
-echo "early_ns = $&early_ns"
+echo "early_lead_min_ns = $&early_lead_min_ns"
+echo "early_lead_max_ns = $&early_lead_max_ns"
 echo "rise_skew_ns = $&rise_skew_ns"
 echo "edge_ns = $&edge_ns"
 .endc

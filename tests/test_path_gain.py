@@ -132,3 +132,64 @@ def test_one_path_without_packet_fails(tmp_path):
     # a packet into one path only leaves the other's gain unknown
     write_run(tmp_path / "paths.txt", visits(0.995, 0.990, packets=(0, 4)))
     assert path_gain.main([str(tmp_path / "paths.txt"), "--packets", "0,4"]) == 1
+
+
+# -- segments after each reset release -------------------------------------------
+def write_segments(path, first, second, gap=4):
+    """Two segments of states, the second gap periods after the first, with zeros between.
+
+    Path A owns the even periods, so an odd start puts path B first in the second segment.
+    """
+    states = list(first) + [0.0] * gap + list(second)
+    write_run(path, states)
+    return len(first) + gap
+
+
+def segment_args(start, count=5):
+    return ["--after", f"0,{start * PERIOD:.6e}", "--visits", str(count), "--packets", "0"]
+
+
+def test_segments_known_gains(tmp_path, capsys):
+    # A first, then B first: each path read with the other one empty
+    first = visits(0.995, 0.990, cross=0.004, count=5, packets=(0,))
+    second = visits(0.995, 0.990, cross=0.004, first_path="B", count=5, packets=(0,))
+    start = write_segments(tmp_path / "paths.txt", first, second)
+    result = figures(capsys, tmp_path / "paths.txt", *segment_args(start))
+    assert result["gain_a"] == pytest.approx(0.995, abs=1e-4)
+    assert result["gain_b"] == pytest.approx(0.990, abs=1e-4)
+    assert result["cross_pct"] == pytest.approx(0.4, abs=1e-3)
+    assert result["path_gain_pct"] == pytest.approx(100 * 0.005 / 0.9925, abs=2e-3)
+
+
+def test_segments_either_order(tmp_path, capsys):
+    # the lower gain is found in either path, whichever segment it leads
+    first = visits(0.990, 0.995, cross=-0.003, count=5, packets=(0,))
+    second = visits(0.990, 0.995, cross=-0.003, first_path="B", count=5, packets=(0,))
+    start = write_segments(tmp_path / "paths.txt", first, second)
+    result = figures(capsys, tmp_path / "paths.txt", *segment_args(start))
+    assert result["gain_a"] == pytest.approx(0.990, abs=1e-4)
+    assert result["gain_b"] == pytest.approx(0.995, abs=1e-4)
+    assert result["cross_pct"] == pytest.approx(-0.3, abs=1e-3)
+    assert result["path_gain_pct"] == pytest.approx(100 * 0.005 / 0.9925, abs=2e-3)
+
+
+def test_segments_ignore_later_visits(tmp_path, capsys):
+    # a packet after the fifth visit of a segment stays out of the fit
+    first = visits(0.995, 0.990, count=5, packets=(0,))
+    second = visits(0.995, 0.990, first_path="B", count=10, packets=(0, 5))
+    start = write_segments(tmp_path / "paths.txt", first, second)
+    result = figures(capsys, tmp_path / "paths.txt", *segment_args(start))
+    assert result["gain_a"] == pytest.approx(0.995, abs=1e-4)
+    assert result["gain_b"] == pytest.approx(0.990, abs=1e-4)
+
+
+def test_segments_led_by_one_path_fail(tmp_path):
+    first = visits(0.995, 0.990, count=5, packets=(0,))
+    start = write_segments(tmp_path / "paths.txt", first, first, gap=3)
+    assert path_gain.main([str(tmp_path / "paths.txt"), *segment_args(start)]) == 1
+
+
+def test_garbled_segments_fail(tmp_path):
+    write_run(tmp_path / "paths.txt", visits(0.995, 0.990))
+    assert path_gain.main([str(tmp_path / "paths.txt"), "--after", "0,x"]) == 1
+    assert path_gain.main([str(tmp_path / "paths.txt"), "--after", "2e-7,1e-7"]) == 1
