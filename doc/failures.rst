@@ -79,3 +79,21 @@ opposite signs for A and B. The bench now gives the two paths their packets
 at different visits, and ``scripts/path_gain.py`` fits both gains, the
 carried share and the input residue together; at tt with mismatch the
 gains then differ by 0.03% to 0.32% and the carried share is 0.2% to 0.6%.
+
+8. Path B low in every mismatch sample
+--------------------------------------
+
+The mismatch runs put path B below path A in all 60 samples, and the
+integrator run without mismatch did the same (0.177% at ss_cold, 0.133% at
+ss_hot, 0.038% at tt). Path B was the first path after reset and took its
+packet first, while path A took its packet five visits later and was read
+only with path B loaded. With the reset released one period later, so that
+path A came first, path A read low by the same amount (0.166% at ss_cold,
+0.118% at ss_hot, 0.034% at tt). The difference came from the bench, which
+read the two paths under different conditions. The bench now has two
+segments after two reset releases, one led by each path, and the gains,
+the carried share and the residue are fitted over the first five visits of
+both, with the other path empty. Without mismatch the paths then differ by
+0.002% at tt, 0.017% at ss_cold and 0.010% at ss_hot. The carried share
+read with the other path empty is 0.62% at ss_cold, where the former fit
+gave 0.52%.
