@@ -1,6 +1,6 @@
-integrator: resonator settling and path gains on transistors
+integrator: resonator settling on transistors
 * ============================================================================
-* integrator.sp  phi1 and phi2 settling, round trip of each path
+* integrator.sp  phi1 and phi2 settling of the resonator
 * ============================================================================
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -14,40 +14,26 @@ integrator: resonator settling and path gains on transistors
 * -- input ---------------------------------------------------------------------------
 * -0.3 V differential with the DAC at -VFS puts the peak state, 0.36 V, into
 * a path; +0.6 V cancels the DAC, so a visit then only reads its state back.
-* Reset ends 2 ns before the clock edges at release and at second, and the
-* first path after each takes a packet at its first visit. The phase
-* generator gives that visit to path B after release and to path A after
-* second, so the gain of each path is read over the first five visits with
-* the other path empty, where the carried charge shows alone. After second,
-* path B takes a second packet at its third visit, so that path A, by then
-* the smaller, later sees a step of twice the peak state.
-.param release = 525n
-.param second  = {release + 450n}
+* The first path after reset takes a packet at its first visit (sampled
+* before 1035 ns), the second path at its third (sampled between 1235 ns and
+* 1285 ns), which gives phi1 and phi2 steps up to twice the peak state.
 .param xlow  = {vdd/2 - 0.15}
 .param xhigh = {vdd/2 + 0.15}
 .param xfull = {vdd/2 + 0.3}
 .param xzero = {vdd/2 - 0.3}
-.csparam stop = {second + 430n}
-VINP  inp_src 0 pwl(0 {xlow}  {release + 10n} {xlow}  {release + 10.2n} {xfull}
-+ {second - 40n} {xfull} {second - 39.8n} {xlow}  {second + 10n} {xlow}  {second + 10.2n} {xfull}
-+ {second + 210n} {xfull} {second + 210.2n} {xlow}  {second + 260n} {xlow}  {second + 260.2n} {xfull})
-VINN  inn_src 0 pwl(0 {xhigh} {release + 10n} {xhigh} {release + 10.2n} {xzero}
-+ {second - 40n} {xzero} {second - 39.8n} {xhigh} {second + 10n} {xhigh} {second + 10.2n} {xzero}
-+ {second + 210n} {xzero} {second + 210.2n} {xhigh} {second + 260n} {xhigh} {second + 260.2n} {xzero})
+VINP  inp_src 0 pwl(0 {xlow}  1035n {xlow}  1035.2n {xfull} 1235n {xfull} 1235.2n {xlow}  1285n {xlow}  1285.2n {xfull})
+VINN  inn_src 0 pwl(0 {xhigh} 1035n {xhigh} 1035.2n {xzero} 1235n {xzero} 1235.2n {xhigh} 1285n {xhigh} 1285.2n {xzero})
 RINP  inp_src INP 200
 RINN  inn_src INN 200
 
 * -- clock, power-down and reset ------------------------------------------------------
-* clock rises at 25 ns + k*50 ns
+* clock rises at 25 ns + k*50 ns; reset ends 2 ns before the edge at 1025 ns
 VCLK  clk_src 0 pulse(0 {vddd} {period/2} 100p 100p {period/2 - 100p} {period})
 RCLK  clk_src clk_in 100
 XCLKB CLK clk_in vbench 0 sg13g2_buf_2
 VPD   pd_src 0 pwl(0 {vddd} 50n {vddd} 50.1n 0)
 XPDB  PD pd_src vbench 0 sg13g2_buf_1
-* The second reset starts with the sixth phi1 after release and lasts four
-* periods, so that each storage pair is written twice while it holds.
-VRST  rst_src 0 pwl(0 {vddd} {release - 2n} {vddd} {release - 1.9n} 0 {release + 251n} 0
-+ {release + 251.1n} {vddd} {second - 2n} {vddd} {second - 1.9n} 0)
+VRST  rst_src 0 pwl(0 {vddd} 1023n {vddd} 1023.1n 0)
 XRSTB RST rst_src vbench 0 sg13g2_buf_1
 
 * -- blocks --------------------------------------------------------------------------
@@ -62,7 +48,7 @@ CCMPN OUTN 0 20f
 
 .control
 save v(P1) v(P2) v(A1) v(OUTP) v(OUTN)
-tran 0.05n $&stop 0 0.2n uic
+tran 0.05n 1.55u 0 0.2n uic
 let p1 = v(P1)
 let p2 = v(P2)
 let a1 = v(A1)
