@@ -6,9 +6,9 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout modulator test check crossings clean
+.PHONY: all setup rtl layout pex modulator test check crossings clean
 
-all: rtl layout
+all: rtl layout pex
 
 # -- set-up ------------------------------------------------------------------
 setup:
@@ -30,19 +30,28 @@ build/gds/ota.gds: layout/ota.py
 
 layout: build/gds/ota.gds
 
+# Magic's extraction with each finger group merged into one device, which
+# the benches simulate in place of one device a finger
+build/pex/ota.spice: build/gds/ota.gds scripts/merge_fingers.py
+	mkdir -p build/pex
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice $@
+
+pex: build/pex/ota.spice
+
 doc/ota_layout.png: layout/plot_ota.py build/gds/ota.gds
 	$(PYTHON_EXE) layout/plot_ota.py build/gds/ota.gds $@
 
 # -- main run ----------------------------------------------------------------
 # whole macro on transistors at the typical corner
-modulator: setup rtl
+modulator: setup rtl pex
 	signoff sim signoff/guarel.toml modulator --corner tt
 
 # -- checks ------------------------------------------------------------------
 test: setup
 	$(PYTHON) -m pytest tests -q
 
-check: test rtl layout
+check: test rtl layout pex
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
