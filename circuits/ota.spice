@@ -32,12 +32,14 @@ XMNCP  OUTP  ncgp foldp VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
 XMNCN  OUTN  ncgn foldn VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
 
 * -- sinks --------------------------------------------------------------------
-* 10u/0.5u units of 10 uA: five fixed, seven on the CMFB node. Short gates
-* keep the CMFB node load small next to the 40 fF sense capacitors.
-XMSP   foldp VBN  VSS   VSS  sg13_lv_nmos w=50u  l=0.5u ng=5
-XMSN   foldn VBN  VSS   VSS  sg13_lv_nmos w=50u  l=0.5u ng=5
-XMFP   foldp cmfb VSS   VSS  sg13_lv_nmos w=70u  l=0.5u ng=7
-XMFN   foldn cmfb VSS   VSS  sg13_lv_nmos w=70u  l=0.5u ng=7
+* 10u/0.5u units of 10 uA: four fixed, nine on the CMFB node. The tail runs
+* at a larger Vsd than its replica and carries 9 to 18% more than 16 units,
+* so the sinks hold 13 units, most of them on the CMFB node. Short gates keep
+* the CMFB node load small next to the 40 fF sense capacitors.
+XMSP   foldp VBN  VSS   VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
+XMSN   foldn VBN  VSS   VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
+XMFP   foldp cmfb VSS   VSS  sg13_lv_nmos w=90u  l=0.5u ng=9
+XMFN   foldn cmfb VSS   VSS  sg13_lv_nmos w=90u  l=0.5u ng=9
 
 * -- cascode amplifiers ---------------------------------------------------------
 * PMOS pair, since the fold node sits near 0.15 V. Its output must stay above
