@@ -91,4 +91,66 @@ any length up to 4 um, so a lone long sink cannot replace the sink cascode
 gate is now driven by a small pmos-input amplifier that holds its fold node at
 VBNC. This gave 61.9 dB and 550 mV on ``ota_dc`` at ss_hot, but the
 differential loop of ``loop`` at ss_cold fell to 58.3 degrees against 60, with
-its crossover at 169 MHz. The phase margin is not mended yet.
+its crossover at 169 MHz.
+
+Once ``loop`` loaded the OTA with the resonator's own network in both phases,
+the same netlist gave 73.8 degrees at ss_cold with the crossover at 95 MHz, so
+the phase margin needed no change. That bench then put the output common mode
+13.5 mV above VCMO at ff_hot, against 10 mV, and printed no margin. The tail of
+the input pair runs at 0.3 to 0.6 V of Vsd where its replica has about 0.1 V,
+so it carried 9 to 18% more than its 16 units, and the pmos bias branch ran
+its sink replica XM3 at a larger Vds than the OTA sinks. The sinks now hold 13
+units instead of 12, four fixed and nine on the CMFB node, XM3C was narrowed
+from 20u to 13u so that XM3 sees the fold-node Vds, and RP was lengthened from
+22u to 25u, which gives the top sources more Vsd and so more output
+resistance. VCMO moved from 0.494 to 0.503 VDDA, which cut the ``integrator``
+settling at ss_cold from 18.5 to 18.2 ns. The table below gives the figures of
+the final sizes, all on the schematic.
+
+==========================  ====  ======  =======  ======  =======
+Figure                      tt    ss_hot  ss_cold  ff_hot  ff_cold
+==========================  ====  ======  =======  ======  =======
+``ota_dc`` gain (dB)        65.6  62.7    67.2     61.9    68.6
+``ota_dc`` peak gain (dB)   65.0  61.8    66.4     61.5    68.1
+``ota_dc`` swing (mV)       709   546     625      800     870
+``loop`` CM error (mV)      0.4   2.7     1.8      2.5     1.8
+``loop`` phi1 margin (deg)  79.2  78.7    73.4     78.0    79.4
+``loop`` phi2 margin (deg)  74.9  73.7    64.4     73.6    75.3
+``loop`` CM margin (deg)    96.2  96.1    99.9     98.5    97.9
+``integrator`` phi1 (ns)    12.2  14.6    18.2     13.7    10.1
+``integrator`` phi2 (ns)    8.0   9.3     13.1     8.6     6.6
+==========================  ====  ======  =======  ======  =======
+
+With the same sizes, ``powerdown`` gave 0.45 uA at ff_hot. At tt, ``modulator``
+gave a tone error of -0.10 dB, 0.49 mW, VALID at 1.48 us and a settling error
+of 0.49 mV.
+
+9. Slow regulating amplifiers
+-----------------------------
+
+To raise the gain at ff_hot, the inputs of the cascode amplifiers were
+lengthened to 8u/1u and their mirrors to 8u/4u. ``ota_dc`` gained about 1 dB
+at every corner (61.1 to 62.0 dB at ff_hot), but ``integrator`` then settled in
+21.3 ns at ss_hot and 20.4 ns at ss_cold against 20 ns, ringing slowly after
+each large step, and the phase margins on ``loop`` fell by about 4 degrees.
+The amplifiers went back to 4u/0.5u inputs and 4u/2u mirrors, and the longer
+RP of entry 8 supplied the gain instead. ``integrator`` then gave 14.6 ns at
+ss_hot and 18.2 ns at ss_cold.
+
+10. Common mode still moving at the kick at ss_cold
+---------------------------------------------------
+
+``cmfb`` printed no recovery at ss_cold, because the output common mode ended
+3.6 mV away from its value just before the kick, outside the 1 mV band. The
+common mode comes out of the preset about 0.4 V above VCMO and was still
+falling by about 1 mV a cycle when the kick came at 1018 ns, while after
+the kick it lost about a third of its error each cycle. The netlist before the
+sizes of entry 8 missed in the same way (3.5 mV), and so did 8 fixed and 5
+CMFB sink units (2.8 mV) and 7 and 6 (3.1 mV).
+
+A rerun of that corner with more nodes saved points outside the CMFB. The
+common mode of the OTA's summing nodes rose from 272 to 316 mV between 600 and
+1500 ns and was still climbing, with VCMI at 278 mV, while VBN, VBNC and VBP
+stayed within 0.2 mV. A rising input common mode leaves the tail less Vsd and
+so less current, which fits the falling output common mode. It is not mended.
+The other four corners recovered within one cycle.
