@@ -32,9 +32,9 @@ layout: build/gds/ota.gds
 
 # Magic's extraction with each finger group merged into one device, which
 # the benches simulate in place of one device a finger
-build/pex/ota.spice: build/gds/ota.gds scripts/merge_fingers.py
+build/pex/ota.spice: build/gds/ota.gds scripts/merge_fingers.py circuits/ota.spice
 	mkdir -p build/pex
-	signoff extract signoff/ota.toml ota
+	signoff extract layout/extract.toml ota
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice $@
 
 pex: build/pex/ota.spice

@@ -30,10 +30,10 @@ DEVICES = {
     "MPCN":  ("pmos", 10.0, 0.5,  16, "OUTN",  "VBPC", "topn", "VDDA"),
     "MNCP":  ("nmos", 10.0, 0.5,  4,  "OUTP",  "ncgp", "foldp", "VSS"),
     "MNCN":  ("nmos", 10.0, 0.5,  4,  "OUTN",  "ncgn", "foldn", "VSS"),
-    "MSP":   ("nmos", 10.0, 0.5,  5,  "foldp", "VBN",  "VSS",  "VSS"),
-    "MSN":   ("nmos", 10.0, 0.5,  5,  "foldn", "VBN",  "VSS",  "VSS"),
-    "MFP":   ("nmos", 10.0, 0.5,  7,  "foldp", "cmfb", "VSS",  "VSS"),
-    "MFN":   ("nmos", 10.0, 0.5,  7,  "foldn", "cmfb", "VSS",  "VSS"),
+    "MSP":   ("nmos", 10.0, 0.5,  4,  "foldp", "VBN",  "VSS",  "VSS"),
+    "MSN":   ("nmos", 10.0, 0.5,  4,  "foldn", "VBN",  "VSS",  "VSS"),
+    "MFP":   ("nmos", 10.0, 0.5,  9,  "foldp", "cmfb", "VSS",  "VSS"),
+    "MFN":   ("nmos", 10.0, 0.5,  9,  "foldn", "cmfb", "VSS",  "VSS"),
     "MATP":  ("pmos", 10.0, 0.5,  16, "atp",   "VBP",  "VDDA", "VDDA"),
     "MATN":  ("pmos", 10.0, 0.5,  16, "atn",   "VBP",  "VDDA", "VDDA"),
     "MAIP":  ("pmos", 4.0,  0.5,  1,  "ncgp",  "foldp", "atp", "VDDA"),
@@ -85,7 +85,7 @@ def mirrored(half, centre=()):
 
 # Regions from the bottom up, each a well with its tie net and its rows; a row
 # gives its fingers per unit and its units from left to right.
-SINKS = mirrored(["MSP", "MFN", "MFP", "MSN", "MFP", "MFN", "MSP", "MFN", "MFP", "MSN", "MFP", "MSN"])
+SINKS = mirrored(["MFP", "MSP", "MFN", "MFP", "MSN", "MFN", "MFP", "MFN", "MSP", "MFP", "MFN", "MSN", "MFP"])
 SWITCHES_N = mirrored(["MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP"], ["MPDF"])
 REGIONS = [
     ("VDDA", [
