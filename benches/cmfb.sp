@@ -30,9 +30,13 @@ XRSTB RST rst_src vbench 0 sg13g2_buf_1
 
 * -- common-mode kick ---------------------------------------------------------------
 * 100 fC into each output, more than the output-side switches inject, 5 ns
-* before phi2 ends, so that the refresh capacitors leave with the error
-IKP   0 OUTP pulse(0 50u 1018n 100p 100p 1.9n 1u)
-IKN   0 OUTN pulse(0 50u 1018n 100p 100p 1.9n 1u)
+* before phi2 ends, so that the refresh capacitors leave with the error.
+* The run is repeated without it (kick = 0), and the difference of the two
+* is the kick's own response, free of the slow drift of the summing-node
+* common mode after reset.
+.param kick = 1
+IKP   0 OUTP pulse(0 {50u*kick} 568n 100p 100p 1.9n 1u)
+IKN   0 OUTN pulse(0 {50u*kick} 568n 100p 100p 1.9n 1u)
 
 * -- blocks --------------------------------------------------------------------------
 XBIAS IREF PD VBP VBPC VBNC VBNS VBN VCMO VCMI VDDA 0 bias
@@ -43,12 +47,17 @@ XCMP  OUTP OUTN P1B PD DECP DECN VDDA 0 comparator
 
 .control
 save v(P1) v(OUTP) v(OUTN) v(VCMO)
-tran 0.1n 1.6u 0 0.2n uic
+tran 0.1n 1.35u 0 0.2n uic
 let p1 = v(P1)
 let vocm = (v(OUTP) + v(OUTN))/2
-let vcmo = v(VCMO)
 set wr_singlescale
 set wr_vecnames
-wrdata cmfb.txt p1 vocm vcmo
+wrdata cmfb.txt p1 vocm
+alterparam kick = 0
+reset
+tran 0.1n 1.35u 0 0.2n uic
+let p1 = v(P1)
+let vocm = (v(OUTP) + v(OUTN))/2
+wrdata cmfb_quiet.txt p1 vocm
 .endc
 .end

@@ -2,7 +2,12 @@
 # ============================================================================
 # cm_kick.py  output common-mode recovery after a kick
 # ============================================================================
-"""Prints recovery_cycles, overshoot_mv and kick_mv from a cmfb run."""
+"""Prints recovery_cycles, overshoot_mv and kick_mv from a cmfb run.
+
+The run is made twice, with the kick and without it; the common mode of the
+second, sampled at the same instants, is taken from the first, so that what
+remains is the kick's own response.
+"""
 
 import argparse
 import os
@@ -51,15 +56,21 @@ def recovery(at, samples, kick_time, tolerance):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("path", nargs="?", default="cmfb.txt", help="relative to $SIGNOFF_DIR when set")
+    parser.add_argument("path", nargs="?", default="cmfb.txt", help="run with the kick, relative to $SIGNOFF_DIR when set")
+    parser.add_argument("quiet", nargs="?", default="cmfb_quiet.txt", help="the same run without the kick")
     parser.add_argument("--kick", type=float, required=True, help="time of the kick")
     parser.add_argument("--guard", type=float, default=1e-9, help="sample this long before phi1 ends")
     parser.add_argument("--tolerance", type=float, default=1e-3, help="recovered within this, in volts")
     args = parser.parse_args(argv)
-    args.path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.path)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, phase1, vocm = read_columns(args.path, ["time", "p1", "vocm"])
+        time, phase1, vocm = read_columns(os.path.join(folder, args.path), ["time", "p1", "vocm"])
+        quiet_time, quiet_phase1, quiet_vocm = read_columns(os.path.join(folder, args.quiet), ["time", "p1", "vocm"])
         at, samples = cycle_samples(time, phase1, vocm, args.guard)
+        quiet_at, quiet_samples = cycle_samples(quiet_time, quiet_phase1, quiet_vocm, args.guard)
+        if len(quiet_at) != len(at) or np.max(np.abs(quiet_at - at)) > 0.1e-9:
+            raise BadInput("the two runs do not sample the same instants")
+        samples = samples - quiet_samples
         cycles, overshoot, kick = recovery(at, samples, args.kick, args.tolerance)
     except BadInput as error:
         print(f"cm_kick.py: {error}", file=sys.stderr)
