@@ -139,3 +139,71 @@ The table lists each failing case with its severity, the fix and its cover.
        open item of the model and comparator, to be tried in the model
        first.
      - pending row ``dither``
+   * - R12
+     - serious
+     - The OTA swung 366 mV against a 0.36 V peak state and gave 57.3 dB at
+       ss_hot, and the integrator settled in 18.9 of 20 ns before extraction.
+       A lone long sink cannot replace the sink cascode, since sg13_lv_nmos
+       keeps gm/gds under 15 near 0.15 V of Vds at any length up to 4 um.
+     - The sink cascode is removed. Each nmos cascode gate is driven by a
+       small pmos-input amplifier that holds its fold node at VBNC, the drain
+       voltage of the sink replica (0.12 to 0.15 V). The sinks hold 13 units
+       (four fixed, nine on the CMFB node), RP is 25u and VCMO sits at 0.503
+       VDDA. On the schematic ``ota_dc`` gives at least 61.9 dB (ff_hot) and
+       546 mV (ss_hot), and ``integrator`` 18.2 ns at worst (ss_cold).
+     - rows ``ota_gain`` and ``ota_swing`` at every corner, ``settling`` and
+       ``phase_margin`` on the extracted OTA; ``mismatch_swing`` is pending
+       with the model
+   * - R13
+     - serious
+     - Path B read back less than path A in all 60 mismatch samples.
+     - The integrator run with the reset released one period later, so that
+       path A came first, put path A low by the same amount (0.166% at
+       ss_cold, 0.118% at ss_hot, 0.034% at tt, against 0.177%, 0.133% and
+       0.038% with path B first). The sign followed the bench, so the bench
+       was mended: ``benches/mismatch.sp`` has two reset segments, each led
+       by one path, and reads each path with the other one empty, released
+       after the common-mode loops settle (0.002% apart without mismatch at
+       ss_cold).
+     - row ``path_gain`` on ``benches/mismatch.sp``; the study runs are in
+       ``doc/failures.rst``
+   * - R14
+     - serious
+     - CI took 9,830 s of CPU, at least 82 min on 2 cores before the layout,
+       the faults, the model and the flow.
+     - The whole-circuit and power-down runs use reltol 1e-3 (half the time
+       points; at tt the tone moved 0.003 dB), and the benches simulate the
+       drawn OTA with its fingers merged (40 devices instead of 253). The
+       mismatch run was not shortened, since an earlier reset release moved
+       the path gains by up to 0.31%.
+     - the CPU total printed by ``.ci/run``
+   * - R15
+     - moderate
+     - The loop bench loaded the OTA with other switch and capacitor sizes
+       than the circuit.
+     - ``benches/loop.sp`` instantiates ``resonator_network``, the devices of
+       ``circuits/resonator.spice`` themselves, and the comparator.
+     - rows ``phase_margin``, ``cm_phase_margin`` and ``loop_bias``
+   * - R16
+     - moderate
+     - The common-mode margin came only from an averaged CMFB.
+     - ``benches/cmfb.sp`` kicks 100 fC into both outputs of the real OTA with
+       its switched CMFB, in the resonator, and differences the run against
+       the same run without the kick. It prints the recovery to 1 mV in
+       cycles and the overshoot beside the AC figure of ``loop``.
+     - figures ``cmfb.recovery_cycles`` and ``cmfb.overshoot_mv`` (no row)
+   * - R17
+     - moderate
+     - The early phases led by 0.28 ns at ff_cold and 0.74 ns at ss_hot
+       against 0.3 to 0.6 ns.
+     - Not fixed in the committed netlist. The phases bench prints the lead.
+     - figures ``phases.early_lead_min_ns`` and ``early_lead_max_ns``;
+       pending row ``early_lead``
+   * - R18
+     - moderate
+     - The least SNDR of the ideal loop on coherent odd-bin tones is 46.4 to
+       47.5 dB, about 1 dB over the row.
+     - The leak and the carried share are kept at or below the former values
+       at the slow corners (gains 0.985 to 0.988 and 0.49 to 0.74% over the
+       ss_cold and ss_hot samples of the former OTA).
+     - row ``sndr`` (pending, model)
