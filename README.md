@@ -36,73 +36,62 @@ drives DOUT.
 
 ## 2. Results
 
-The table below gives every figure of the specification, its limit, the value
-at the typical corner and the run that made it. Rows marked pending are listed
-with their reasons in `signoff/pending`. Every value here is from the
-schematic (no block is drawn yet).
+Every figure below comes from one run, `signoff run signoff/guarel.toml` on
+the committed tree, in which the benches simulate the drawn OTA from its
+extraction (capacitance only, fingers merged) and every other block from its
+schematic with estimated wire loads. The worst value is the one over the five
+corners (over the 60 mismatch samples for `path_gain`); the run ended SIGNOFF
+OPEN, with every failure a row of `signoff/pending`.
 
-Every value in the table is from the schematic with estimated wire loads, at
-tt (1.20 V, 27 C), made by `signoff sim signoff/guarel.toml BENCH --corner tt`
-on the committed netlists. The status column says whether the row holds at
-every corner of the limits as well; where it does not, `signoff/pending`
-gives the worst figure and the reason.
-
-| Row | Figure | Limit | Value at tt | Bench | Status |
+| Row | Figure | Limit | Worst value | Source | Status |
 |---|---|---|---|---|---|
-| tone_typical | modulator.tone_error_db | -1 to 1 dB | -0.10 dB | modulator | met |
-| tone | modulator.tone_error_db | -1.5 to 1.5 dB, every corner | -0.10 dB | modulator | met |
-| wakeup_time | modulator.valid_us | at most 2 us | 1.475 us | modulator | met |
-| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 0.48 mV | modulator | met |
-| power | modulator.power_mw | at most 1.3 mW | 0.296 mW | modulator | met |
-| settling | integrator.settle_ns | at most 20 ns | 15.9 ns | integrator | met |
-| phase_margin | loop.pm_deg | at least 60 deg | 84.7 deg | loop | met |
-| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 81.9 deg | loop | met |
-| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.006 uA | powerdown | met |
-| path_gain | mismatch.path_gain_pct | at most 0.3%, 30 samples, ss_cold and ss_hot | 0.04% to 0.43% at ss_cold, 0.01% to 0.30% at ss_hot | mismatch | pending: sample 26 misses at both corners |
-| sndr | model.sndr_db | at least 46 dB | not built | model | pending |
-| sndr_stretch | model.sndr_db | 48 dB (stretch) | not built | model | pending |
-| agreement | agreement.tone_delta_db | -1 to 1 dB | not built | agreement | pending |
-| mismatch_sndr | mismatch.sndr_db | at least 46 dB | not built | mismatch | pending |
-| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | not built | mismatch | pending |
-| image_stretch | mismatch.image_dbfs | -66 dBFS (stretch) | not built | mismatch | pending |
-| logic_bench | logic.failures | 0 | not built | logic | pending |
-| logic_reset | logic.unknown_outputs | 0 | not built | logic | pending |
-| flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns | at least 0 ns | not built | flow | pending |
-| flow_routing | flow.route_violations | 0 | not built | flow | pending |
+| tone_typical | modulator.tone_error_db | -1 to 1 dB at tt | -0.098 dB | extracted OTA | met |
+| tone | modulator.tone_error_db | -1.5 to 1.5 dB | -0.135 dB | extracted OTA | met |
+| wakeup_time | modulator.valid_us | at most 2 us | 1.475 us | extracted OTA | met |
+| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 2.51 mV | extracted OTA | met |
+| power | modulator.power_mw | at most 1.3 mW at tt | 0.494 mW | extracted OTA | met |
+| settling | integrator.settle_ns | at most 20 ns | 19.26 ns | extracted OTA | met |
+| phase_margin | loop.pm_deg | at least 60 deg | 73.6 deg | extracted OTA | met |
+| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 66.4 deg | extracted OTA | met |
+| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.446 uA | extracted OTA | met |
+| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.052% (ss_cold, sample 24) | extracted OTA | met |
+| sndr, sndr_stretch, agreement, mismatch_sndr, mismatch_swing, image_stretch | model figures | | not built | model | pending |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | logic and flow | | not built | | pending |
 
-The project adds rows of its own for the budgets that the plan sets for the
-blocks. They are listed in the same way.
+The project's own rows for the block budgets came from the same run.
 
-| Row | Figure | Limit | Value at tt | Status |
+| Row | Figure | Limit | Worst value | Status |
 |---|---|---|---|---|
-| loop_bias | loop.cm_error_mv | at most 10 mV | 0.96 mV | met |
-| ota_gain | ota_dc.gain_db | at least 60 dB | 61.9 dB | pending: 57.3 dB at ss_hot, 57.9 dB at ff_hot |
-| ota_swing | ota_dc.swing_mv | at least 500 mV | 519 mV | pending: 424 mV at ss_cold, 366 mV at ss_hot |
-| decision | comparator.decision_ns | at most 3 ns | 0.62 ns | met |
-| phase_gap | phases.gap_min_ns | at least 0.4 ns | 0.71 ns | met |
-| phase_gap_max | phases.gap_max_ns | at most 1.5 ns | 0.88 ns | met |
+| loop_bias | loop.cm_error_mv | at most 10 mV | 2.72 mV | met |
+| ota_gain | ota_dc.gain_db | at least 60 dB | 61.9 dB | met |
+| ota_swing | ota_dc.swing_mv | at least 500 mV | 546 mV | met |
+| decision | comparator.decision_ns | at most 3 ns | 2.40 ns | met |
+| phase_gap | phases.gap_min_ns | at least 0.4 ns | 0.506 ns | met |
+| phase_gap_max | phases.gap_max_ns | at most 1.5 ns | 1.35 ns | met |
 
-The path_gain row is judged only on 30 mismatch samples at ss_cold and
-ss_hot, so its value above is from those 60 runs
-(`signoff sim signoff/guarel.toml mismatch`), not from tt.
-
-The benches print further figures without a row: the transfer-phase
-settling `integrator.settle2_ns` (11.1 ns at tt) and margin `loop.pm2_deg`
-(81.4 deg), the share of state that CF carries into the other path
-`mismatch.cross_pct` (0.35% to 0.67% over the 60 mismatch runs), and the comparator's and phase generator's supply
-currents.
+The benches print further figures without a row, among them the transfer
+phase (`integrator.settle2_ns`, `loop.pm2_deg`), the carried share
+(`mismatch.cross_pct`), the early-phase lead (`phases.early_lead_min_ns`,
+`early_lead_max_ns`) and the CMFB kick (`cmfb.recovery_cycles`,
+`overshoot_mv`). In `signoff sim signoff/guarel.toml cmfb` the kick was gone
+to 1 mV within one cycle at four corners and within 10 cycles at ss_cold,
+where a slow common-mode mode of the summing nodes carries it.
 
 ### 2.1 Simulation cost
 
-The whole-circuit deck holds 280 MOS devices: bias 18, OTA 32, resonator
-switches 56, DAC and its register 58, comparator 24, phase generator 78, the
-sequencer's three output cells 8, and the bench's clock buffer and IREF mirror
-6. The typical run of `benches/modulator.sp` (14.6 us, 292 clock periods)
-took 95,189 time points, 326 a clock period, and 819 s of transient CPU time
-while six other simulations shared the 8-core machine. That is above the plan's
-10 minutes a corner, which was set for a 2-core machine. The four other
-corners took 830 s to 913 s each in the same conditions (an earlier netlist
-with narrower output switches).
+The benches simulate the drawn OTA from its capacitance-only extraction, with
+the fingers of each device merged into one (`make pex`, which runs
+`scripts/merge_fingers.py` on Magic's netlist). Magic writes one device a
+finger, 253 for the OTA against 40 in its schematic, and every bench that
+holds the OTA would run about half again as long. The whole-circuit and
+power-down runs use reltol 1e-3, which halved the time points of the typical
+whole-circuit run (95,189 to 46,775, 552 s to 269 s of transient CPU time on
+the netlist of the former OTA) and moved its tone error by 0.003 dB.
+
+`.ci/run` prints its CPU total (user and sys of everything it ran) and its
+wall time at the end. The last whole CI run with a recorded total took
+9,830 s of CPU and 26 min on 8 cores, before the OTA was drawn; the total of
+the present tree has not been recorded yet.
 
 ## 3. Use
 
@@ -111,27 +100,48 @@ Two commands do all of the set-up (Python packages, the compiled sequencer).
 | Command | What it does |
 |---|---|
 | `make modulator` | runs the whole macro on transistors at the typical corner and prints its figures |
-| `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | runs the tests, draws and extracts the OTA, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` is what continuous integration runs (`.ci/run`).
+`make check` is what continuous integration runs (`.ci/run`). `make layout`
+draws the OTA (`build/gds/ota.gds`), `make pex` extracts it, and
+`make crossings` runs the block benches at the crossings of the supply,
+temperature and passive ranges (`doc/crossings.rst`).
 
 ## 4. Sign-off
 
 The project needs the machine's `signoff` command (read `signoff help`),
-`ngspice`, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff
-run signoff/guarel.toml` runs every bench at the corners of the locked
-limits and holds each figure to the specification. Only a last line of
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is a row of
-`signoff/pending`.
+`ngspice`, Icarus Verilog, Magic, netgen, KLayout's Python module and the IHP
+SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/guarel.toml` runs every
+bench at the corners of the locked limits and holds each figure to the
+specification. `signoff run signoff/ota.toml` checks the drawn OTA (zero DRC
+errors, an LVS match, its capacitance extraction) and holds the integrating
+phase margin of the extracted OTA to 60 degrees at every corner. Only a last
+line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
+a row of `signoff/pending`.
+
+### 4.1 Drawn OTA
+
+The OTA and its CMFB are drawn by `layout/ota.py` (picture in
+`doc/ota_layout.png`, made by `layout/plot_ota.py`): the input pair
+common-centroid over two rows with dummies, the sinks, top sources and
+cascodes interdigitated, the four CMFB capacitors equal and mirrored, and the
+two halves mirror-symmetric inside well and substrate tie rings. The run
+`signoff run signoff/ota.toml` on the committed tree gave SIGNOFF PASS: no DRC
+error, 44 devices and 17 ports matched, 18,769 um2, 947 fF of wiring, a least
+phase margin of 73.6 degrees on the extracted OTA, and the planted layout
+fault (drains of MICN on the wrong fold node) caught by LVS.
 
 ## 5. Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file: `tgate`, `ota`, `bias`, `comparator`, `dac`, `phases`, `resonator`, `guarel` |
+| `layout/` | the OTA's klayout.db layout script, its picture generator and its extraction configuration |
+| `crossings/` | the configuration of the crossing corners, outside CI |
 | `rtl/` | wake-up sequencer and its co-simulation wrapper |
 | `benches/` | ngspice decks, one for each bench of `signoff/guarel.toml` |
-| `scripts/` | measurements on bench waveforms (tone, wake-up, settling, path gains) |
+| `scripts/` | measurements on bench waveforms (tone, wake-up, settling, path gains, common-mode kick) and the finger merge of the extraction |
 | `tests/` | tests of the scripts |
-| `doc/` | design review and design failures |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures, crossings and the OTA layout picture |
+| `signoff/` | sign-off configurations of the macro and of the drawn OTA, the locked limits and the pending list |
+| `tests/faults/` | planted faults, each a patch that the sign-off run applies to a copy |
