@@ -47,7 +47,9 @@ XCMP  OUTP OUTN P1B PD DECP DECN VDDA 0 comparator
 
 .control
 save v(P1) v(OUTP) v(OUTN) v(VCMO)
-tran 0.1n 1.35u 0 0.2n uic
+* a 1 ns step limit moved the ss_cold kick by 0.008 mV against 0.2 ns, with
+* the same recovery, and saves a quarter of the time points
+tran 0.1n 1.35u 0 1n uic
 let p1 = v(P1)
 let vocm = (v(OUTP) + v(OUTN))/2
 set wr_singlescale
@@ -55,7 +57,7 @@ set wr_vecnames
 wrdata cmfb.txt p1 vocm
 alterparam kick = 0
 reset
-tran 0.1n 1.35u 0 0.2n uic
+tran 0.1n 1.35u 0 1n uic
 let p1 = v(P1)
 let vocm = (v(OUTP) + v(OUTN))/2
 wrdata cmfb_quiet.txt p1 vocm

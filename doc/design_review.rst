@@ -174,8 +174,11 @@ The table lists each failing case with its severity, the fix and its cover.
      - The whole-circuit and power-down runs use reltol 1e-3 (half the time
        points; at tt the tone moved 0.003 dB), and the benches simulate the
        drawn OTA with its fingers merged (40 devices instead of 253). The
-       mismatch run was not shortened, since an earlier reset release moved
-       the path gains by up to 0.31%.
+       mismatch and CMFB kick runs take a 1 ns step limit in place of 0.2 ns
+       (a quarter fewer time points). The mismatch run was not shortened,
+       since an earlier reset release moved the path gains by up to 0.31%,
+       and a bench-only precharge of the CMFB did not help (Design failures,
+       section 14).
      - the CPU total printed by ``.ci/run``
    * - R15
      - moderate
@@ -207,3 +210,95 @@ The table lists each failing case with its severity, the fix and its cover.
        at the slow corners (gains 0.985 to 0.988 and 0.49 to 0.74% over the
        ss_cold and ss_hot samples of the former OTA).
      - row ``sndr`` (pending, model)
+
+3. Review of the regulated-cascode OTA
+--------------------------------------
+
+The OTA change of R12 (regulated nmos cascodes in place of the sink cascode,
+VCMO at 0.503 VDDA) went to one reviewer who had only the specification and a
+one-page description of the new OTA, and who simulated nothing. The verdict
+was to accept it with the findings covered. The description gave the top
+sources as 160 uA a side, where the netlist has four units of 10 uA (40 uA);
+V1 comes from that error in the description, not from the circuit.
+
+The table lists each finding with what covers it now. A finding that no run
+covers yet is listed in the pending row ``ota_review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 44 40
+
+   * - ID
+     - Severity
+     - Finding
+     - Covered by
+   * - V1
+     - serious
+     - The currents of the description do not add up at the fold node and
+       exceed the reported power.
+     - Error of the description. In the netlist the sinks (13 units) carry an
+       input device (80 uA and the tail's 9 to 18% excess) plus a top source
+       (40 uA). No operating-point table of every device has been made.
+   * - V2
+     - serious
+     - The cascode amplifiers may leave saturation at ss_cold, where their
+       pmos inputs sit at 0.12 to 0.15 V.
+     - Partly. ``ota_dc`` holds ``ota_gain`` (61.9 dB least) and
+       ``ota_swing`` at every corner, which a lost regulation would not.
+       No table of Vds - Vdsat of the amplifier devices exists, and no
+       mismatch run of ``ota_dc`` has been made.
+   * - V3
+     - serious
+     - Slewing turns one nmos cascode off and rails its amplifier, whose
+       recovery could take 2 to 3 ns.
+     - Row ``settling`` at every corner on the extracted OTA. The integrator
+       run takes phi1 and phi2 steps of up to twice the peak state.
+   * - V4
+     - serious
+     - The stability of the local regulation loops is not shown.
+     - Partly. Row ``phase_margin`` is the main loop with the amplifiers in
+       it, and the settling run would show a slow doublet. No loop gain has
+       been broken at a cascode gate.
+   * - V5
+     - moderate
+     - Settling has 3.7% margin at one corner and is not run over mismatch
+       or at the crossings.
+     - Row ``settling`` at the five corners; the crossings run (section 4 of
+       the crossings document). Not run over mismatch.
+   * - V6
+     - moderate
+     - The offset of a cascode amplifier moves its sink's Vds, and with it
+       gain and swing.
+     - Not covered. The row ``mismatch_swing`` (pending with the model) is
+       to take the swing of each mismatch sample.
+   * - V7
+     - moderate
+     - The common mode at ss_cold is slow after power-down and reset.
+     - Traced to the switched CMFB, whose error falls by about 22% a cycle
+       at ss_cold, and to VCMO, which the output-side switches load with the
+       output common-mode error. ``modulator`` holds ``wakeup_settling`` at
+       every corner. Not fixed (Design failures, section 14).
+   * - V8
+     - moderate
+     - The power-down state and the start-up of the new nodes are not
+       defined.
+     - Partly. ``modulator`` wakes the macro from power-down at every corner,
+       and ``powerdown`` measures the current. The cascode gates have no
+       clamp in power-down. The clock was not held in each phase state.
+   * - V9
+     - minor
+     - The amplifiers add noise.
+     - Pending with the model's ``.noise`` estimate.
+   * - V10
+     - minor
+     - Recovery from railing can leave memory of the previous path.
+     - Pending with the model's image figure.
+   * - V11
+     - minor
+     - Gain at VCMO alone does not describe gain across the swing.
+     - ``ota_dc`` prints the gain at VCMO and the swing. The gain across
+       the peak state is to enter the model.
+   * - V12
+     - minor
+     - The comparator sees VCMO, 0.503 VDDA.
+     - Row ``decision`` is run at VDDA/2, 3 mV from VCMO at 1.08 V.

@@ -197,3 +197,49 @@ common mode of the OTA's summing nodes rose from 272 to 316 mV between 600 and
 stayed within 0.2 mV. A rising input common mode leaves the tail less Vsd and
 so less current, which fits the falling output common mode. It is not mended.
 The other four corners recovered within one cycle.
+
+14. Slow common-mode wake-up at ss_cold
+---------------------------------------
+
+The mismatch and integrator benches release their reset at about 1 us, since
+an earlier release moved the path gains (entry 11), and that wait was half of
+the CI time. A rerun of the nominal mismatch deck at ss_cold with the common
+modes saved showed where the time goes. The power-down preset leaves the CMFB
+sense capacitors empty, so the output common mode comes up about 0.2 V above
+VCMO at 245 ns, and each cycle then removes only about 22% of the error, where
+equal sense and refresh capacitors would remove half. The output-side switches
+(CF reset, storage read plates, CMFB refresh) carry that error into VCMO,
+whose 12 kOhm divider rises to 37 mV above its final value and then falls
+with the output. At 1 us the output common mode was still 5 mV above VCMO.
+
+Three trial edits of the extracted OTA were run on the same deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Edit
+     - Output common mode less VCMO
+   * - none
+     - 38 mV at 445 ns, 10.5 mV at 745 ns, 5.1 mV at 995 ns
+   * - refresh capacitors twice the sense capacitors
+     - 23 mV at 445 ns, 8.0 mV at 745 ns, 5.0 mV at 945 ns
+   * - refresh capacitors four times
+     - 6.4 mV at 445 ns, 4.2 mV at 745 ns, 3.5 mV at 945 ns
+   * - CMFB switches four times wider
+     - 46 mV at 445 ns, settling to about 20 mV of injected offset
+
+The fourfold refresh capacitors load the output with about 120 fF more in
+phi2, where the integrator has 0.74 ns of settling margin at ss_cold, so none
+of the edits was kept. The product meets ``wakeup_settling`` at every corner
+(2.51 mV against 10 mV), and the benches keep their long reset. It is not
+mended.
+
+A bench-only start was also tried on the nominal mismatch deck at ss_cold:
+ideal switches held the OTA outputs at a copy of VCMO and the CMFB node at a
+copy of VBN until 300 ns, so that the sense capacitors started charged. The
+output common mode then sat within 4 mV of VCMO at 345 ns, but with the reset
+released at 425 ns the paths read 0.042% apart, and at 625 ns 0.035%, against
+0.0005% with the release at 1025 ns. Path B, read first, stayed low, so the
+slower common modes of VCMO, VCMI and the storage plates still matter, and
+the start was not kept.
