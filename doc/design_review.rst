@@ -238,15 +238,18 @@ covers yet is listed in the pending row ``ota_review``.
        exceed the reported power.
      - Error of the description. In the netlist the sinks (13 units) carry an
        input device (80 uA and the tail's 9 to 18% excess) plus a top source
-       (40 uA). No operating-point table of every device has been made.
+       (40 uA). ``benches/ota_op.sp`` (``signoff sim signoff/guarel.toml
+       ota_op --schematic``) prints Vds - Vdsat of every device at each
+       corner; the OTA and its bias draw 379 to 421 uA.
    * - V2
      - serious
      - The cascode amplifiers may leave saturation at ss_cold, where their
        pmos inputs sit at 0.12 to 0.15 V.
-     - Partly. ``ota_dc`` holds ``ota_gain`` (61.9 dB least) and
-       ``ota_swing`` at every corner, which a lost regulation would not.
-       No table of Vds - Vdsat of the amplifier devices exists, and no
-       mismatch run of ``ota_dc`` has been made.
+     - In the same ``ota_op`` run every amplifier device keeps at least
+       39 mV of Vds - Vdsat (the mirror output at ff_hot), 124 mV at ss_cold,
+       and each amplifier has 22.0 to 23.7 dB of gain. The top sources and
+       sinks run within -33 to +42 mV of the model's Vdsat, as planned for
+       their 0.12 to 0.15 V. No mismatch run of ``ota_op`` has been made.
    * - V3
      - serious
      - Slewing turns one nmos cascode off and rails its amplifier, whose
