@@ -199,7 +199,10 @@ The table lists each failing case with its severity, the fix and its cover.
      - moderate
      - The early phases led by 0.28 ns at ff_cold and 0.74 ns at ss_hot
        against 0.3 to 0.6 ns.
-     - Not fixed in the committed netlist. The phases bench prints the lead.
+     - Not fixed in the committed netlist. A trial generator held the lead
+       to 0.396 to 0.528 ns at every corner and crossing corner, but the
+       integrator then settled in 21.07 ns at ss_cold (Design failures,
+       section 15). The phases bench prints the lead.
      - figures ``phases.early_lead_min_ns`` and ``early_lead_max_ns``;
        pending row ``early_lead``
    * - R18
@@ -208,7 +211,9 @@ The table lists each failing case with its severity, the fix and its cover.
        47.5 dB, about 1 dB over the row.
      - The leak and the carried share are kept at or below the former values
        at the slow corners (gains 0.985 to 0.988 and 0.49 to 0.74% over the
-       ss_cold and ss_hot samples of the former OTA).
+       ss_cold and ss_hot samples of the former OTA). With the drawn OTA the
+       60 samples of ``signoff run signoff/guarel.toml`` gave gains of 0.9862
+       to 0.9893 and carried shares of 0.33 to 0.74%.
      - row ``sndr`` (pending, model)
 
 3. Review of the regulated-cascode OTA
@@ -266,8 +271,8 @@ covers yet is listed in the pending row ``ota_review``.
      - moderate
      - Settling has 3.7% margin at one corner and is not run over mismatch
        or at the crossings.
-     - Row ``settling`` at the five corners; the crossings run (section 4 of
-       the crossings document). Not run over mismatch.
+     - Row ``settling`` at the five corners; the crossings run (Crossings,
+       section 2). Not run over mismatch.
    * - V6
      - moderate
      - The offset of a cascode amplifier moves its sink's Vds, and with it

@@ -243,3 +243,21 @@ released at 425 ns the paths read 0.042% apart, and at 625 ns 0.035%, against
 0.0005% with the release at 1025 ns. Path B, read first, stayed low, so the
 slower common modes of VCMO, VCMI and the storage plates still matter, and
 the start was not kept.
+
+15. Early-phase lead fixed, settling lost
+-----------------------------------------
+
+The main phases fall behind the early ones through a long-channel pull-down
+(XD1N, XD2N at l=1.4u), whose delay spreads 2.6 to 1 over the corners, so the
+lead was 0.284 ns at ff_cold and 0.738 ns at ss_hot against the plan's 0.3 to
+0.6 ns. A trial generator replaced that pull-down by a poly resistor into the
+gate of a 0.4 um inverter, with the early phase's fall taken three matched
+gates after the same point. ``signoff sim signoff/guarel.toml phases`` gave a
+lead of 0.396 to 0.528 ns at the five corners and 0.443 to 0.492 ns at the six
+crossing corners, with the gaps unchanged within 0.01 ns and no glitch. With
+it, ``signoff sim signoff/guarel.toml integrator --corner ss_cold`` settled in
+21.07 ns against 19.26 ns, every phi1 window 2 to 5 ns later, through a slow
+tail of about 0.05 mV/ns at the end of the phase. The cause was not found, the
+trial was not merged, and the lead stays in the pending list. An earlier
+trial with a poly and MIM delay (0.382 to 0.535 ns) was not merged either,
+for want of a whole-circuit rerun.

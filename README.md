@@ -37,7 +37,9 @@ drives DOUT.
 ## 2. Results
 
 Every figure below comes from one run, `signoff run signoff/guarel.toml` on
-the committed tree, in which the benches simulate the drawn OTA from its
+the tree of the commit "Mismatch and CMFB kick runs at a 1 ns step limit"
+(since then only the bench `ota_op`, which has no row, and the documents
+have changed), in which the benches simulate the drawn OTA from its
 extraction (capacitance only, fingers merged) and every other block from its
 schematic with estimated wire loads. The worst value is the one over the five
 corners (over the 60 mismatch samples for `path_gain`); the run ended SIGNOFF
@@ -54,7 +56,7 @@ OPEN, with every failure a row of `signoff/pending`.
 | phase_margin | loop.pm_deg | at least 60 deg | 73.6 deg | extracted OTA | met |
 | cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 66.4 deg | extracted OTA | met |
 | powerdown_current | powerdown.idda_ua | at most 1 uA | 0.446 uA | extracted OTA | met |
-| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.052% (ss_cold, sample 24) | extracted OTA | met |
+| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.0527% (ss_cold, sample 24) | extracted OTA | met |
 | sndr, sndr_stretch, agreement, mismatch_sndr, mismatch_swing, image_stretch | model figures | | not built | model | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | logic and flow | | not built | | pending |
 
@@ -73,9 +75,13 @@ The benches print further figures without a row, among them the transfer
 phase (`integrator.settle2_ns`, `loop.pm2_deg`), the carried share
 (`mismatch.cross_pct`), the early-phase lead (`phases.early_lead_min_ns`,
 `early_lead_max_ns`) and the CMFB kick (`cmfb.recovery_cycles`,
-`overshoot_mv`). In `signoff sim signoff/guarel.toml cmfb` the kick was gone
-to 1 mV within one cycle at four corners and within 10 cycles at ss_cold,
-where a slow common-mode mode of the summing nodes carries it.
+`overshoot_mv`) and the saturation margins of the OTA (`ota_op`). Benches
+without a row run only under `signoff sim`. In `signoff sim
+signoff/guarel.toml cmfb` the kick was gone to 1 mV within one cycle at four
+corners and within 10 cycles at ss_cold, where the switched CMFB removes only
+about a fifth of its error a cycle (Design failures, section 14). In
+`signoff sim signoff/guarel.toml ota_op --schematic` every device of the
+cascode amplifiers kept at least 39 mV of Vds - Vdsat at every corner.
 
 ### 2.1 Simulation cost
 
@@ -89,9 +95,9 @@ whole-circuit run (95,189 to 46,775, 552 s to 269 s of transient CPU time on
 the netlist of the former OTA) and moved its tone error by 0.003 dB.
 
 `.ci/run` prints its CPU total (user and sys of everything it ran) and its
-wall time at the end. The last whole CI run with a recorded total took
-9,830 s of CPU and 26 min on 8 cores, before the OTA was drawn; the total of
-the present tree has not been recorded yet.
+wall time at the end. That run of `signoff run signoff/guarel.toml` took 7,402 s of CPU (user and
+sys) and 17 min wall on 8 cores, and `signoff run signoff/ota.toml` 53 s. The
+60 mismatch runs took about 5,400 s of it (from the times of their run folders) and the five whole-circuit runs about 1,700 s. CI_TOTAL_PLACEHOLDER
 
 ## 3. Use
 
