@@ -65,8 +65,10 @@ CCMPN OUTN 0 20f
 
 .control
 save v(P1) v(P2) v(A1) v(OUTP) v(OUTN)
-* A 1 ns step limit reads the worst sample at ss_cold within 0.0004% of a
-* 0.2 ns one, single samples within 0.016%, with a quarter fewer time points.
+* A 1 ns step limit and trtol 14 read four samples at ss_cold within 0.016% of
+* a 0.2 ns limit and the default trtol, the worst of them within 0.001%, with
+* 40% fewer time points. The row allows 0.3%.
+option trtol=14
 tran 0.05n $&stop 0 1n uic
 let p1 = v(P1)
 let p2 = v(P2)

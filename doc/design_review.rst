@@ -174,8 +174,15 @@ The table lists each failing case with its severity, the fix and its cover.
      - The whole-circuit and power-down runs use reltol 1e-3 (half the time
        points; at tt the tone moved 0.003 dB), and the benches simulate the
        drawn OTA with its fingers merged (40 devices instead of 253). The
-       mismatch and CMFB kick runs take a 1 ns step limit in place of 0.2 ns
-       (a quarter fewer time points). The mismatch run was not shortened,
+       CMFB kick run takes a 1 ns step limit in place of 0.2 ns (a quarter
+       fewer time points, the kick within 0.01 mV at ss_cold), and the
+       mismatch run a 1 ns limit with trtol 14 (40% fewer time points). On
+       four samples at ss_cold (24, 4, 11, 1) the path differences read
+       0.0523, 0.0501, 0.0362 and 0.0354% with the former settings, 0.0527,
+       0.0501, 0.0525 and 0.0407% with the 1 ns limit, and 0.0486, 0.0462,
+       0.0428 and 0.0515% with trtol 14 beside it, so a single sample moves
+       by up to 0.016% against the row's 0.3%, about the spread of the 60
+       samples themselves (sigma 0.015%). The mismatch run was not shortened,
        since an earlier reset release moved the path gains by up to 0.31%,
        and a bench-only precharge of the CMFB did not help (Design failures,
        section 14).
