@@ -244,20 +244,60 @@ released at 425 ns the paths read 0.042% apart, and at 625 ns 0.035%, against
 slower common modes of VCMO, VCMI and the storage plates still matter, and
 the start was not kept.
 
-15. Early-phase lead fixed, settling lost
------------------------------------------
+15. Early phases led by gate delay
+----------------------------------
 
-The main phases fall behind the early ones through a long-channel pull-down
-(XD1N, XD2N at l=1.4u), whose delay spreads 2.6 to 1 over the corners, so the
-lead was 0.284 ns at ff_cold and 0.738 ns at ss_hot against the plan's 0.3 to
-0.6 ns. A trial generator replaced that pull-down by a poly resistor into the
-gate of a 0.4 um inverter, with the early phase's fall taken three matched
-gates after the same point. ``signoff sim signoff/guarel.toml phases`` gave a
-lead of 0.396 to 0.528 ns at the five corners and 0.443 to 0.492 ns at the six
-crossing corners, with the gaps unchanged within 0.01 ns and no glitch. With
-it, ``signoff sim signoff/guarel.toml integrator --corner ss_cold`` settled in
-21.07 ns against 19.26 ns, every phi1 window 2 to 5 ns later, through a slow
-tail of about 0.05 mV/ns at the end of the phase. The cause was not found, the
-trial was not merged, and the lead stays in the pending list. An earlier
-trial with a poly and MIM delay (0.382 to 0.535 ns) was not merged either,
-for want of a whole-circuit rerun.
+The early phases P1E and P2E must fall 0.3 to 0.6 ns ahead of P1 and P2 at
+every corner. The generator delayed the falling edge of each main phase
+through a long-channel pull-down (XD1N, 0.3u by 1.4u), and ``phases`` read a
+lead of 0.284 ns at ff_cold and 0.738 ns at ss_hot. The lead was made of gate
+delays, one slow stage and the NOR and output inverter of the main phase
+against one inverter of the early phase, so it followed the process.
+
+A poly resistor into a MIM capacitor, sensed by a minimum-length inverter,
+removed most of the gate delay but not all of it, and such trials still spread
+0.37 to 0.61 ns over the five corners and the six crossings. The resistor and
+the MIM move together over the passive corners. The early phase kept fewer
+gates than the main phase. The sense inverter switches near its threshold on
+the slow edge, where at ss_cold it has so little current that it switched 60
+ps later than at ss_hot.
+
+Both falling edges now start at one node, DB1. The main phase goes through
+XRD1 (rppd, 0.5u by 33u) into the gate of XD1, a 4u/2u inverter with l=0.4u,
+then through its NOR and H1. The early phase goes through copies of these
+stages without the RC (Y1, the NOR that drives N1B, and XG1), so that the
+lead is the delay of the RC alone. The gate of XD1 serves as the capacitor,
+because its oxide varies by 4% over the process corners where the MIM varies
+by 10% with the resistor, and at l=0.4u its switching moves by only 14 ps
+between ss_hot and ss_cold.
+
+A first version built P1E as a NAND of E1B and a delayed copy. The pmos on
+E1B lifted P1E by 12 mV when E1B rose, 1.0 ns before P1 fell, and
+``integrator`` at ss_cold on the schematic OTA read 20.86 ns against 18.18 ns
+(21.07 ns against 19.26 ns on the extracted OTA), because ``scripts/settle.py``
+takes the final value 1 ns before phi1 ends.
+With the NOR and an inverter, P1E stays still until its own edge.
+
+The inputs of the early NOR load E1 and cut the on-time of P1 by 8 to 11 ps.
+The pull-ups of the latch NORs at CKB and PD were widened from 1u to 1.3u,
+and P1 now stays high 7 to 35 ps longer than before at the five corners and
+6 to 39 ps longer at the crossings. The table below compares the figures of
+``phases`` before and after the change.
+
+==============================  ===========  ===========  ===========  ===========  ===========
+Figure (ns), before / after     tt           ss_hot       ss_cold      ff_hot       ff_cold
+==============================  ===========  ===========  ===========  ===========  ===========
+``early_lead_min_ns``           0.452/0.448  0.737/0.499  0.566/0.478  0.392/0.418  0.284/0.396
+``early_lead_max_ns``           0.452/0.449  0.738/0.499  0.566/0.480  0.393/0.419  0.284/0.397
+``gap_min_ns``                  0.714/0.705  1.040/1.020  1.091/1.062  0.512/0.506  0.506/0.489
+``gap_max_ns``                  0.876/0.857  1.310/1.285  1.352/1.302  0.624/0.617  0.608/0.599
+``rise_skew_ns``                0.007/0.009  0.016/0.016  0.017/0.003  0.002/0.012  0.003/0.019
+``edge_ns``                     0.247/0.232  0.375/0.359  0.341/0.335  0.189/0.181  0.164/0.156
+==============================  ===========  ===========  ===========  ===========  ===========
+
+At the six crossing corners the lead is 0.397 to 0.497 ns, against 0.283 to
+0.739 ns before. ``integrator`` on the schematic OTA gave 18.19 ns at ss_cold
+(18.18 ns before) and 14.73 ns at ss_hot (14.51 ns before). The earlier
+reading at ss_hot took its final value after P1E had begun to fall, 0.013%
+away from the value the output was settling to. The generator now holds 98
+MOS devices instead of 78.
