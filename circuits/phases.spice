@@ -19,67 +19,38 @@ XCF1  F1   VSS       cap_cmim w=5u   l=5u
 XRF2  P2   F2   VSS  rppd     w=0.5u l=15u
 XCF2  F2   VSS       cap_cmim w=5u   l=5u
 
-* Small NORs, as their own delay adds to the gap. The pull-ups at CKB and PD
-* are 1.3u to give back the rise time that the early NOR takes from E1.
-XE1P1 E1S1 CKB  VDDD VDDD sg13_lv_pmos w=1.3u l=0.13u ng=1
+* minimum NORs, as their own delay adds to the gap
+XE1P1 E1S1 CKB  VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XE1P2 E1S2 F2   E1S1 VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
-XE1P3 E1   PD   E1S2 VDDD sg13_lv_pmos w=1.3u l=0.13u ng=1
+XE1P3 E1   PD   E1S2 VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XE1N1 E1   CKB  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XE1N2 E1   F2   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XE1N3 E1   PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XE2P1 E2S1 CLK  VDDD VDDD sg13_lv_pmos w=1.3u l=0.13u ng=1
+XE2P1 E2S1 CLK  VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XE2P2 E2S2 F1   E2S1 VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
-XE2P3 E2   PD   E2S2 VDDD sg13_lv_pmos w=1.3u l=0.13u ng=1
+XE2P3 E2   PD   E2S2 VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XE2N1 E2   CLK  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XE2N2 E2   F1   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XE2N3 E2   PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * -- early phases -----------------------------------------------------------
-* P1E copies P1 without the RC. Y1 stands for D1, the NOR N1B for M1B and
-* XG1 for H1, so the gate delays of the two falling edges largely cancel and
-* the lead is the RC. Both take their falling edge from DB1.
-XF1P  E1B  E1   VDDD VDDD sg13_lv_pmos w=0.2u  l=0.13u ng=1
-XF1N  E1B  E1   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDA1P DA1  E1B  VDDD VDDD sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XDA1N DA1  E1B  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-* strong against the 17 kOhm of XRD1, so that the resistor sets the delay
-XDB1P DB1  DA1  VDDD VDDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XDB1N DB1  DA1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-XY1P  Y1   DB1  VDDD VDDD sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XY1N  Y1   DB1  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XN1P1 N1S  E1   VDDD VDDD sg13_lv_pmos w=0.6u  l=0.13u ng=1
-XN1P2 N1B  Y1   N1S  VDDD sg13_lv_pmos w=0.6u  l=0.13u ng=1
-* long pull-down slows the rise of P1E to that of P1
-XN1N1 N1B  E1   VSS  VSS  sg13_lv_nmos w=0.15u l=0.3u  ng=1
-XN1N2 N1B  Y1   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XG1P  P1E  N1B  VDDD VDDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XG1N  P1E  N1B  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+* weak first stage holds P1E back to rise with P1, not before it
+XF1P  E1B  E1   VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XF1N  E1B  E1   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG1P  P1E  E1B  VDDD VDDD sg13_lv_pmos w=2u   l=0.13u ng=1
+XG1N  P1E  E1B  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
-XF2P  E2B  E2   VDDD VDDD sg13_lv_pmos w=0.2u  l=0.13u ng=1
-XF2N  E2B  E2   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDA2P DA2  E2B  VDDD VDDD sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XDA2N DA2  E2B  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XDB2P DB2  DA2  VDDD VDDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XDB2N DB2  DA2  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-XY2P  Y2   DB2  VDDD VDDD sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XY2N  Y2   DB2  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XN2P1 N2S  E2   VDDD VDDD sg13_lv_pmos w=0.6u  l=0.13u ng=1
-XN2P2 N2B  Y2   N2S  VDDD sg13_lv_pmos w=0.6u  l=0.13u ng=1
-XN2N1 N2B  E2   VSS  VSS  sg13_lv_nmos w=0.15u l=0.3u  ng=1
-XN2N2 N2B  Y2   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XG2P  P2E  N2B  VDDD VDDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XG2N  P2E  N2B  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XF2P  E2B  E2   VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XF2N  E2B  E2   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XG2P  P2E  E2B  VDDD VDDD sg13_lv_pmos w=2u   l=0.13u ng=1
+XG2N  P2E  E2B  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * -- main phases ------------------------------------------------------------
-* P1 falls behind P1E by the delay of XRD1 into the gate of XD1, 0.45 ns at
-* tt. That gate is the capacitor, because its oxide varies by 4% over the
-* process corners where a MIM varies by 10% together with the resistor. At
-* l=0.4u its switching on the slow edge moves by 14 ps between ss_hot and
-* ss_cold, where a 0.13u inverter moved by 60 ps.
-XRD1  DB1  D1R  VSS  rppd     w=0.5u l=33u
-XD1P  D1   D1R  VDDD VDDD sg13_lv_pmos w=4u   l=0.4u  ng=1
-XD1N  D1   D1R  VSS  VSS  sg13_lv_nmos w=2u   l=0.4u  ng=1
+* Long pull-down delays only the falling edge of P1 behind P1E, by 0.45 ns
+* at tt.
+XD1P  D1   E1B  VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XD1N  D1   E1B  VSS  VSS  sg13_lv_nmos w=0.3u l=1.4u  ng=1
 * M1B drives P1 and both path gates of phi1
 XM1P1 M1S  E1   VDDD VDDD sg13_lv_pmos w=4u   l=0.13u ng=1
 XM1P2 M1B  D1   M1S  VDDD sg13_lv_pmos w=4u   l=0.13u ng=1
@@ -91,9 +62,8 @@ XH1N  P1   M1B  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 XK1P  P1B  P1   VDDD VDDD sg13_lv_pmos w=8u   l=0.13u ng=2
 XK1N  P1B  P1   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
 
-XRD2  DB2  D2R  VSS  rppd     w=0.5u l=33u
-XD2P  D2   D2R  VDDD VDDD sg13_lv_pmos w=4u   l=0.4u  ng=1
-XD2N  D2   D2R  VSS  VSS  sg13_lv_nmos w=2u   l=0.4u  ng=1
+XD2P  D2   E2B  VDDD VDDD sg13_lv_pmos w=1u   l=0.13u ng=1
+XD2N  D2   E2B  VSS  VSS  sg13_lv_nmos w=0.3u l=1.4u  ng=1
 XM2P1 M2S  E2   VDDD VDDD sg13_lv_pmos w=4u   l=0.13u ng=1
 XM2P2 M2B  D2   M2S  VDDD sg13_lv_pmos w=4u   l=0.13u ng=1
 XM2N1 M2B  E2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1

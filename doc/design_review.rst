@@ -206,15 +206,14 @@ The table lists each failing case with its severity, the fix and its cover.
      - moderate
      - The early phases led by 0.28 ns at ff_cold and 0.74 ns at ss_hot
        against 0.3 to 0.6 ns.
-     - Both falling edges start at one node. The main phase waits for a
-       poly resistor into the gate of a long inverter, and the early phase
-       passes through copies of the same gates without the RC, so the lead
-       is the RC (Design failures, section 15). ``signoff sim
-       signoff/guarel.toml phases`` at the five corners gave a lead of
-       0.396 ns (ff_cold) to 0.499 ns (ss_hot), and ``signoff sim
-       crossings/crossings.toml phases`` at the six crossings 0.397 ns
-       (ss_bcs_cold) to 0.497 ns (ff_wcs_hot).
-     - rows ``early_lead_min`` and ``early_lead_max``
+     - Not fixed in the committed netlist. A trial generator held the lead
+       to 0.396 to 0.499 ns at the five corners and 0.397 to 0.497 ns at the
+       crossings, and the integrator settled in 19.28 ns at ss_cold on the
+       extracted OTA, but the whole-circuit runs at tt stopped with a time
+       step too small as power-down was released (Design failures,
+       section 15). The phases bench prints the lead.
+     - figures ``phases.early_lead_min_ns`` and ``early_lead_max_ns``;
+       pending row ``early_lead``
    * - R18
      - moderate
      - The least SNDR of the ideal loop on coherent odd-bin tones is 46.4 to

@@ -301,3 +301,10 @@ At the six crossing corners the lead is 0.397 to 0.497 ns, against 0.283 to
 reading at ss_hot took its final value after P1E had begun to fall, 0.013%
 away from the value the output was settling to. The generator now holds 98
 MOS devices instead of 78.
+
+This generator was not kept. With it, the whole-circuit run of ``.ci/run`` in a
+fresh clone stopped at tt in both ``modulator`` and ``powerdown`` with
+"Timestep too small" at 201 ns, 100 ns after enable, as power-down was
+released, while ``phases``, ``integrator`` and the crossings had passed. There
+was no time left to find the node, so the committed generator is still the
+former one, and the lead stays in the pending list.

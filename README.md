@@ -36,14 +36,13 @@ drives DOUT.
 
 ## 2. Results
 
-Every figure below comes from one run, `signoff run signoff/guarel.toml` on
-the tree of the commit "Mismatch and CMFB kick runs at a 1 ns step limit"
-(since then only the bench `ota_op`, which has no row, and the documents
-have changed), in which the benches simulate the drawn OTA from its
-extraction (capacitance only, fingers merged) and every other block from its
-schematic with estimated wire loads. The worst value is the one over the five
-corners (over the 60 mismatch samples for `path_gain`); the run ended SIGNOFF
-OPEN, with every failure a row of `signoff/pending`.
+Every figure below comes from one run of `.ci/run` in a fresh clone with an
+empty HOME, on the commit "Mismatch run at trtol 14 beside its 1 ns step limit",
+whose circuits, benches and configuration are the ones committed now. Its `signoff run signoff/guarel.toml` simulates the
+drawn OTA from its extraction (capacitance only, fingers merged) and every
+other block from its schematic with estimated wire loads. The worst value is
+the one over the five corners (over the 60 mismatch samples for `path_gain`).
+The run ended SIGNOFF OPEN, with every failure a row of `signoff/pending`.
 
 | Row | Figure | Limit | Worst value | Source | Status |
 |---|---|---|---|---|---|
@@ -56,7 +55,7 @@ OPEN, with every failure a row of `signoff/pending`.
 | phase_margin | loop.pm_deg | at least 60 deg | 73.6 deg | extracted OTA | met |
 | cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 66.4 deg | extracted OTA | met |
 | powerdown_current | powerdown.idda_ua | at most 1 uA | 0.446 uA | extracted OTA | met |
-| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.0527% (ss_cold, sample 24) | extracted OTA | met |
+| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.0526% (ss_cold, sample 28) | extracted OTA | met |
 | sndr, sndr_stretch, agreement, mismatch_sndr, mismatch_swing, image_stretch | model figures | | not built | model | pending |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | logic and flow | | not built | | pending |
 
@@ -74,7 +73,7 @@ The project's own rows for the block budgets came from the same run.
 The benches print further figures without a row, among them the transfer
 phase (`integrator.settle2_ns`, `loop.pm2_deg`), the carried share
 (`mismatch.cross_pct`), the early-phase lead (`phases.early_lead_min_ns`,
-`early_lead_max_ns`) and the CMFB kick (`cmfb.recovery_cycles`,
+`early_lead_max_ns`, pending) and the CMFB kick (`cmfb.recovery_cycles`,
 `overshoot_mv`) and the saturation margins of the OTA (`ota_op`). Benches
 without a row run only under `signoff sim`. In `signoff sim
 signoff/guarel.toml cmfb` the kick was gone to 1 mV within one cycle at four
@@ -95,9 +94,21 @@ whole-circuit run (95,189 to 46,775, 552 s to 269 s of transient CPU time on
 the netlist of the former OTA) and moved its tone error by 0.003 dB.
 
 `.ci/run` prints its CPU total (user and sys of everything it ran) and its
-wall time at the end. That run of `signoff run signoff/guarel.toml` took 7,402 s of CPU (user and
-sys) and 17 min wall on 8 cores, and `signoff run signoff/ota.toml` 53 s. The
-60 mismatch runs took about 5,400 s of it (from the times of their run folders) and the five whole-circuit runs about 1,700 s. CI_TOTAL_PLACEHOLDER
+wall time at the end. The table below gives the runs in a fresh clone with an
+empty HOME on this machine (8 cores).
+
+| Commit | CPU total | Wall |
+|---|---|---|
+| "Early-phase lead trial recorded" (mismatch at a 1 ns step limit) | 8,649 s | 1,265 s |
+| "Mismatch run at trtol 14 beside its 1 ns step limit" | 7,019 s | 955 s |
+| "Phase generator: early lead from a poly resistor" (failed, reverted) | 7,844 s | 1,026 s |
+
+In the second run the 60 mismatch runs took about 4,400 s and the five
+whole-circuit runs about 2,000 s, from the times of their run folders. On a
+The third run failed at tt in the whole-circuit and power-down runs with a
+trial phase generator, which was then taken out again (Design failures,
+section 15). On a 2-core machine the total of the second run is about an hour of simulation, inside the
+120 minutes of CI.
 
 ## 3. Use
 
