@@ -37,8 +37,10 @@ drives DOUT.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME, on the commit "Mismatch run at trtol 14 beside its 1 ns step limit",
-whose circuits, benches and configuration are the ones committed now. Its `signoff run signoff/guarel.toml` simulates the
+empty HOME, on the commit "Trial phase generator taken out" (the fourth run
+of section 2.1). The run on "Mismatch run at trtol 14 beside its 1 ns step
+limit", with the same circuits, benches and configuration, gave the same
+figures. Its `signoff run signoff/guarel.toml` simulates the
 drawn OTA from its extraction (capacitance only, fingers merged) and every
 other block from its schematic with estimated wire loads. The worst value is
 the one over the five corners (over the 60 mismatch samples for `path_gain`).
@@ -102,13 +104,16 @@ empty HOME on this machine (8 cores).
 | "Early-phase lead trial recorded" (mismatch at a 1 ns step limit) | 8,649 s | 1,265 s |
 | "Mismatch run at trtol 14 beside its 1 ns step limit" | 7,019 s | 955 s |
 | "Phase generator: early lead from a poly resistor" (failed, reverted) | 7,844 s | 1,026 s |
+| "Trial phase generator taken out" (present circuits, as in the second run) | 7,954 s | 1,037 s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
-whole-circuit runs about 2,000 s, from the times of their run folders. On a
-The third run failed at tt in the whole-circuit and power-down runs with a
-trial phase generator, which was then taken out again (Design failures,
-section 15). On a 2-core machine the total of the second run is about an hour of simulation, inside the
-120 minutes of CI.
+whole-circuit runs about 2,000 s, from the times of their run folders. The
+third run failed at tt in the whole-circuit and power-down runs with a trial
+phase generator, which was then taken out again (Design failures, section 15).
+The second and fourth runs simulated the same netlists and benches and gave
+the same figures, yet their totals differ by 13%, so the plan's budget of
+8,000 s is met with little margin. On a 2-core machine such a total is about
+an hour of simulation, inside the 120 minutes of CI.
 
 ## 3. Use
 
