@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py  block runs at one corner, then the model
+# ============================================================================
+"""Runs the model's block benches through signoff's header and netlist.
+
+The same blocks serve the model bench at each corner and each mismatch
+sample: the round trip of both paths, the OTA transfer, the comparator trip
+point and the noise estimate. The agreement bench adds the whole modulator.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+try:
+    from scripts import modulator_post, path_gain, settle
+except ImportError:
+    import modulator_post
+    import path_gain
+    import settle
+
+# -- bench constants -----------------------------------------------------------
+# These follow the decks: mismatch.sp puts 0.3 V of input and the full DAC
+# step into a path at the first visit of each segment, 0.9 V times k in all.
+VFS           = 0.6
+PACKET_V      = 0.9
+PACKET_STATE  = 0.36
+PATH_SEGMENTS = (1.03e-6, 1.48e-6)
+PATH_VISITS   = 5
+PATH_PACKETS  = {0}
+PATH_GUARD    = 1e-9
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+FAILURE_LINES = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|"
+                           r"simulation interrupted|singular matrix", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# -- decks -----------------------------------------------------------------------
+
+def subckt_names(text):
+    return {match.group(1).lower()
+            for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def resolve(path, root):
+    path = path.strip().strip("'\"")
+    path = path.replace("$ROOT", root).replace("${ROOT}", root)
+    path = os.path.expandvars(path)
+    if "$" in path:
+        raise BenchError(f"unresolved variable in include {path}")
+    return path if os.path.isabs(path) else os.path.join(root, path)
+
+
+def expand(path, root, defined, depth=0):
+    """Lines of a file with its includes inlined and signoff's cells left out."""
+    if depth > 8:
+        raise BenchError(f"includes nest too deep at {path}")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+
+    kept, skipping = [], False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if skipping:
+            skipping = keyword != ".ends"
+            continue
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() in defined:
+            skipping = True
+            continue
+        if keyword in (".include", ".inc") and len(words) > 1:
+            kept.extend(expand(resolve(line.split(None, 1)[1], root), root, defined, depth + 1))
+            continue
+        kept.append(line.replace("$ROOT", root))
+    if skipping:
+        raise BenchError(f"{path}: .subckt without .ends")
+    return kept
+
+
+def compose(deck, header, netlist, root):
+    """A deck with signoff's header and cells in place of its own copies."""
+    try:
+        with open(netlist) as handle:
+            defined = subckt_names(handle.read())
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+    if not defined:
+        raise BenchError(f"{netlist} defines no subcircuit")
+    if not os.path.isfile(header):
+        raise BenchError(f"no header {header}")
+
+    lines = expand(resolve(deck, root), root, defined)
+    if not lines:
+        raise BenchError(f"{deck} is empty")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+# -- runs ----------------------------------------------------------------------------
+
+def figures_of(output):
+    values = {}
+    for line in output.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def failed(output):
+    match = FAILURE_LINES.search(output)
+    return match.group(0).strip() if match else None
+
+
+def run_deck(name, deck, folder, environment, raw=False):
+    root = os.getcwd()
+    text = compose(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], root)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    reason = failed(output)
+    if result.returncode != 0 or reason:
+        raise BenchError(f"{name}: ngspice {'exit ' + str(result.returncode) if result.returncode else reason}; see {name}.log")
+    return output if raw else figures_of(output)
+
+
+def need(values, names, block):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise BenchError(f"{block}: no figure {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+# -- blocks --------------------------------------------------------------------------
+
+def input_gain(segments, packets):
+    """k from the state that each packet visit leaves in an empty path."""
+    packet_states = [abs(segment[index][2]) for segment in segments for index in packets if index < len(segment)]
+    if not packet_states:
+        raise BenchError("no packet visit was read")
+    return float(np.mean(packet_states)) / PACKET_V
+
+
+def path_block(folder, environment):
+    run_deck("path", "benches/mismatch.sp", folder, environment)
+    try:
+        time, phase1, path_a, output = settle.read_columns(os.path.join(folder, "integrator.txt"),
+                                                           ["time", "p1", "a1", "vod"])
+        states = path_gain.held_states(time, phase1, path_a, output, PATH_GUARD)
+        segments = path_gain.split(states, list(PATH_SEGMENTS), PATH_VISITS)
+        gain_a, gain_b, cross, _ = path_gain.path_gains(segments, PATH_PACKETS)
+    except settle.BadInput as error:
+        raise BenchError(f"path: {error}") from None
+    return {"gain_a": float(gain_a), "gain_b": float(gain_b), "cross": float(cross),
+            "k": input_gain(segments, PATH_PACKETS)}
+
+
+def ota_block(folder, environment):
+    values = run_deck("ota", "benches/ota_dc.sp", folder, environment)
+    gain_db, peak_db, swing_mv = need(values, ["gain_db", "gain_peak_db", "swing_mv"], "ota")
+    swing = 1e-3 * swing_mv
+    if not 0 < PACKET_STATE < swing:
+        raise BenchError(f"ota: swing {swing_mv} mV is below the packet state")
+    gain, peak = 10 ** (gain_db / 20), 10 ** (peak_db / 20)
+    return {"swing_v": swing, "clip_v": swing,
+            "gain_curve": [[0.0, gain], [PACKET_STATE, peak], [swing, 0.5 * gain]]}
+
+
+def decisions_of(output):
+    """Pairs of input and decision from the lines 'decision VD BIT'."""
+    pairs = []
+    for line in output.splitlines():
+        words = line.split()
+        if not words or words[0] != "decision":
+            continue
+        try:
+            vd, bit = float(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise BenchError(f"offset: unreadable line '{line.strip()[:60]}'") from None
+        if len(words) != 3 or not math.isfinite(vd) or bit not in (0.0, 1.0):
+            raise BenchError(f"offset: unreadable line '{line.strip()[:60]}'")
+        pairs.append((vd, int(bit)))
+    return pairs
+
+
+def trip_point(pairs):
+    """Input at which the decisions turn from 0 to 1.
+
+    The threshold is the one that the fewest decisions disagree with, the
+    middle of all such gaps between inputs, so that flicker near it moves the
+    estimate by no more than its width.
+    """
+    if len(pairs) < 4:
+        raise BenchError(f"offset: {len(pairs)} decisions")
+    inputs = np.array(sorted(vd for vd, _ in pairs))
+    bits = np.array([bit for _, bit in sorted(pairs)])
+    # disagreements with a threshold just below input j, j = 0 to n
+    ones_below = np.concatenate(([0], np.cumsum(bits)))
+    zeros_from = np.concatenate(([0], np.cumsum((1 - bits)[::-1])))[::-1]
+    errors = ones_below + zeros_from
+    best = np.nonzero(errors == errors.min())[0]
+    if best[0] == 0 or best[-1] == len(inputs) or errors.min() >= 0.25 * len(pairs):
+        raise BenchError("offset: the trip point is outside the ramp")
+    middles = 0.5 * (inputs[best - 1] + inputs[best])
+    return 0.5 * (middles[0] + middles[-1])
+
+
+def offset_block(folder, environment):
+    output = run_deck("offset", "benches/offset.sp", folder, environment, raw=True)
+    # The comparator says 1 above the trip point, so the model's offset,
+    # added to the state, is its negative.
+    return {"offset_v": -trip_point(decisions_of(output))}
+
+
+def noise_block(folder, environment):
+    values = run_deck("noise", "benches/noise.sp", folder, environment)
+    (noise_uv,) = need(values, ["state_noise_uv"], "noise")
+    if noise_uv <= 0:
+        raise BenchError(f"noise: state noise {noise_uv} uV")
+    return {"noise_v": 1e-6 * noise_uv}
+
+
+def parameters(folder, environment):
+    values = {"vfs": VFS, "gain_state_v": PACKET_STATE}
+    for block in (path_block, ota_block, offset_block, noise_block):
+        values.update(block(folder, environment))
+    values["source"] = (f"block benches at {environment.get('SIGNOFF_CORNER', '?')}"
+                        f", seed {environment.get('SIGNOFF_SEED') or 'nominal'}")
+    with open(os.path.join(folder, "parameters.json"), "w") as handle:
+        json.dump(values, handle, indent=1)
+    return values
+
+
+# -- figures -------------------------------------------------------------------------
+
+def transistor_tone(folder, environment):
+    run_deck("modulator", "benches/modulator.sp", folder, environment)
+    try:
+        waves = modulator_post.read_waves(os.path.join(folder, "waves.txt"))
+        return modulator_post.figures(waves, 0.5, 65, 256)["tone_error_db"]
+    except modulator_post.WavesError as error:
+        raise BenchError(f"modulator: {error}") from None
+
+
+def report(values, names):
+    for name in names:
+        value = values.get(name)
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"model gave no finite {name}")
+        print(f"{name} = {value:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "mismatch", "agreement"])
+    options = parser.parse_args(argv)
+
+    environment = os.environ
+    folder = environment.get("SIGNOFF_DIR")
+    try:
+        if not folder or not os.path.isdir(folder):
+            raise BenchError("SIGNOFF_DIR is not a folder")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not environment.get(name):
+                raise BenchError(f"{name} is not set")
+
+        from model import figures as model_figures
+
+        values = parameters(folder, environment)
+        if options.bench == "agreement":
+            transistor = transistor_tone(folder, environment)
+            model_tone = model_figures.agreement_tone_error_db(values)
+            print(f"transistor_tone_error_db = {transistor:.4f}")
+            print(f"model_tone_error_db = {model_tone:.4f}")
+            print(f"tone_delta_db = {model_tone - transistor:.4f}")
+            return 0
+
+        result = model_figures.figures(values)
+        result["path_gain_pct"] = 100 * abs(values["gain_a"] - values["gain_b"]) / (
+            0.5 * (abs(values["gain_a"]) + abs(values["gain_b"])))
+        result.update({"gain_a": values["gain_a"], "gain_b": values["gain_b"],
+                       "cross_pct": 100 * values["cross"], "k": values["k"],
+                       "offset_mv": 1e3 * values["offset_v"], "noise_uv": 1e6 * values["noise_v"],
+                       "ota_swing_mv": 1e3 * values["swing_v"]})
+        names = ["sndr_db", "sndr_median_db", "sndr_5mhz_db", "image_dbfs", "peak_state_mv",
+                 "swing_margin_mv", "path_gain_pct", "gain_a", "gain_b", "cross_pct", "k",
+                 "offset_mv", "noise_uv", "ota_swing_mv"]
+        report(result, names)
+    except BenchError as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

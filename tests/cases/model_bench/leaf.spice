@@ -1,0 +1,3 @@
+.subckt leaf A B
+R1 A B 1k
+.ends

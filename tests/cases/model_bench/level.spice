@@ -1,0 +1,4 @@
+.subckt level A B
+Xleaf A B leaf
+Xinv A B inv
+.ends

@@ -1,0 +1,2 @@
+.subckt leaf A B
+R1 A B 1k

@@ -1,0 +1,133 @@
+# ============================================================================
+# test_model_bench.py  deck composition, run checks and the trip point
+# ============================================================================
+
+import os
+
+import numpy as np
+import pytest
+
+from scripts import model_bench
+from scripts.model_bench import BenchError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join("tests", "cases", "model_bench")
+
+
+def case(name):
+    return os.path.join(ROOT, CASES, name)
+
+
+# -- composition -----------------------------------------------------------------
+
+def test_compose_leaves_out_signoff_cells(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = model_bench.compose(os.path.join(CASES, "deck.sp"), case("header.spice"), case("netlist.spice"), ROOT)
+    lines = text.splitlines()
+    assert lines[0].startswith("deck:")
+    assert lines[1] == f".include {case('header.spice')}"
+    assert lines[2] == f".include {case('netlist.spice')}"
+    # the leaf and the library's inv come from the netlist only
+    assert "R1 A B 1k" not in text
+    assert "R1 Y A 1k" not in text
+    # the library's other cell and the level above stay
+    assert "R1 X A 2k" in text
+    assert ".subckt level A B" in text
+    assert "Xtop a b level" in text
+
+
+def test_compose_fails_without_netlist(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(BenchError):
+        model_bench.compose(os.path.join(CASES, "deck.sp"), case("header.spice"), case("missing.spice"), ROOT)
+
+
+def test_compose_fails_on_missing_include(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("deck\n.include tests/cases/model_bench/absent.spice\n.end\n")
+    with pytest.raises(BenchError):
+        model_bench.compose(str(deck), case("header.spice"), case("netlist.spice"), ROOT)
+
+
+def test_expand_fails_on_subckt_without_ends():
+    with pytest.raises(BenchError):
+        model_bench.expand(case("unended.spice"), ROOT, {"leaf"})
+
+
+# -- run output ------------------------------------------------------------------------
+
+def test_figures_of_reads_names_and_numbers():
+    output = "gain_db = 61.95\nswing_mv=545.8\nvp                  =  2.08e-06 at=  1.2e-07\nnot a figure\n"
+    assert model_bench.figures_of(output) == {"gain_db": 61.95, "swing_mv": 545.8, "vp": 2.08e-06}
+
+
+@pytest.mark.parametrize("line", ["Error on line 25", "Error: no such vector", "doAnalyses: TRAN:  Timestep too small",
+                                  "run simulation(s) aborted"])
+def test_failed_finds_ngspice_errors(line):
+    assert model_bench.failed(f"first\n{line}\nlast\n")
+
+
+def test_failed_passes_a_figure_named_error():
+    assert model_bench.failed("dc_cm_error_mv = 0.3\ntone_error_db = -0.1\n") is None
+
+
+def test_need_fails_on_missing_or_nan():
+    with pytest.raises(BenchError):
+        model_bench.need({"gain_db": 60.0}, ["gain_db", "swing_mv"], "ota")
+    with pytest.raises(BenchError):
+        model_bench.need({"gain_db": float("nan")}, ["gain_db"], "ota")
+
+
+# -- trip point ------------------------------------------------------------------------
+
+RAMP = np.arange(-20, 20) * 1e-3
+
+
+def decisions(trip, inputs=RAMP):
+    return [(vd, int(vd > trip)) for vd in inputs]
+
+
+@pytest.mark.parametrize("trip", [5.3e-3, -7.1e-3])
+def test_trip_point_known_answer(trip):
+    assert model_bench.trip_point(decisions(trip)) == pytest.approx(trip, abs=0.5e-3)
+
+
+def test_trip_point_any_order():
+    assert model_bench.trip_point(decisions(2.2e-3, RAMP[::-1])) == pytest.approx(2.5e-3, abs=1e-9)
+
+
+def test_trip_point_inverted_comparator_fails():
+    pairs = [(vd, 1 - bit) for vd, bit in decisions(0.0)]
+    with pytest.raises(BenchError):
+        model_bench.trip_point(pairs)
+
+
+def test_trip_point_outside_ramp_fails():
+    with pytest.raises(BenchError):
+        model_bench.trip_point(decisions(0.05))
+    with pytest.raises(BenchError):
+        model_bench.trip_point(decisions(-0.05))
+
+
+def test_trip_point_flicker_moves_it_within_its_width():
+    pairs = decisions(3.0e-3)
+    pairs[24] = (pairs[24][0], 0)
+    assert 3.0e-3 < model_bench.trip_point(pairs) <= 5.0e-3
+
+
+def test_decisions_of_reads_and_rejects():
+    assert model_bench.decisions_of("vd = 1\ndecision -0.002 0\ndecision 0.001 1\n") == [(-0.002, 0), (0.001, 1)]
+    with pytest.raises(BenchError):
+        model_bench.decisions_of("decision -0.002\n")
+    with pytest.raises(BenchError):
+        model_bench.decisions_of("decision 0.001 0.5\n")
+
+
+# -- input gain ------------------------------------------------------------------------
+
+def test_input_gain_from_packet_visits():
+    segments = [[(0.0, "B", 0.36), (1.0, "A", 0.0)], [(2.0, "A", -0.36), (3.0, "B", 0.1)]]
+    assert model_bench.input_gain(segments, {0}) == pytest.approx(0.4)
+    with pytest.raises(BenchError):
+        model_bench.input_gain(segments, {5})
