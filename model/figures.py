@@ -1,0 +1,185 @@
+# ============================================================================
+# figures.py  SNDR, image and swing figures of one parameter set
+# ============================================================================
+
+import argparse
+import dataclasses
+import sys
+
+import numpy as np
+
+from model import loop, parameters, spectrum
+from scripts.modulator_post import tone_error_db
+
+# -- runs of the row's figure ------------------------------------------------
+# Odd bins, so each tone is coprime with the record. Among them the edge
+# bins 16129 and 16639, the four odd bins within 1 kHz of 5 MHz, and 16449
+# (5.0201 MHz), whose third harmonic folds into the band.
+TONE_BINS = (16129, 16161, 16203, 16249, 16289, 16321, 16349, 16365, 16381, 16383,
+             16385, 16387, 16405, 16421, 16449, 16481, 16519, 16559, 16601, 16639)
+TONE_SEEDS = (1, 2, 3)
+CENTRE_BIN = 16384
+CENTRE_SEEDS = (1, 2, 3, 4)
+AMPLITUDE_FS = 0.5
+WARM_UP = 512
+
+# -- agreement case, the modulator bench's own tone ----------------------------
+AGREEMENT_BIN = 65
+AGREEMENT_POINTS = 256
+
+DITHER_FRACTIONS = (0.0, 0.02, 0.05, 0.1)
+
+
+@dataclasses.dataclass(frozen=True)
+class Result:
+    tone_bin:     int
+    seed:         int
+    sndr_db:      float
+    tone_dbfs:    float
+    image_dbfs:   float
+    peak_state_v: float
+
+
+def run_seed(tone_bin, seed, stream):
+    """Seed of one run: stream 0 draws the loop's noise and dither, stream 1 the tone phase."""
+    return [seed, tone_bin, stream]
+
+
+def tone_inputs(params, cases, amplitude_fs=AMPLITUDE_FS, warm_up=WARM_UP, points=spectrum.POINTS):
+    """Coherent tones, one row a (tone_bin, seed) case, each with its own seeded phase.
+
+    amplitude_fs is a share of full scale, one for all cases or one a case.
+    """
+    n = np.arange(warm_up + points) - warm_up
+    amplitudes = np.broadcast_to(np.asarray(amplitude_fs, dtype=float), (len(cases),))
+    rows = []
+    for (tone_bin, seed), amplitude in zip(cases, amplitudes):
+        phase = np.random.default_rng(run_seed(tone_bin, seed, 1)).uniform(0.0, 2.0 * np.pi)
+        rows.append(amplitude * params.vfs * np.sin(2.0 * np.pi * tone_bin * n / points + phase))
+    return np.array(rows)
+
+
+def run_cases(params, cases, amplitude_fs=AMPLITUDE_FS, **overrides):
+    """One Result a (tone_bin, seed) case, all cases in one simulation."""
+    inputs = tone_inputs(params, cases, amplitude_fs)
+    seeds = [run_seed(tone_bin, seed, 0) for tone_bin, seed in cases]
+    run = loop.simulate(params, inputs, seeds, **overrides)
+    results = []
+    for index, (tone_bin, seed) in enumerate(cases):
+        reading = spectrum.measure(run.bits[index, WARM_UP:], tone_bin)
+        results.append(Result(tone_bin, seed, reading.sndr_db, reading.tone_dbfs, reading.image_dbfs,
+                              float(np.max(np.abs(run.state[index])))))
+    return results
+
+
+def row_cases():
+    return [(tone_bin, seed) for tone_bin in TONE_BINS for seed in TONE_SEEDS]
+
+
+def centre_cases():
+    return [(CENTRE_BIN, seed) for seed in CENTRE_SEEDS]
+
+
+# -- figures -----------------------------------------------------------------
+
+def worst(tone_results, centre_results, swing_v):
+    """Printed figures of a parameter set from its row runs and 5 MHz runs."""
+    if not tone_results or not centre_results:
+        raise ValueError("no runs to judge")
+    least = min(tone_results, key=lambda result: result.sndr_db)
+    images = [result for result in tone_results + centre_results if np.isfinite(result.image_dbfs)]
+    if not images:
+        raise ValueError("no run reads the path image")
+    loudest = max(images, key=lambda result: result.image_dbfs)
+    peak = max(result.peak_state_v for result in tone_results + centre_results)
+    return {
+        "sndr_db":           least.sndr_db,
+        "sndr_median_db":    float(np.median([result.sndr_db for result in tone_results])),
+        "sndr_worst_bin":    least.tone_bin,
+        "sndr_5mhz_db":      min(result.sndr_db for result in centre_results),
+        "image_dbfs":        loudest.image_dbfs,
+        "image_worst_bin":   loudest.tone_bin,
+        "image_median_dbfs": float(np.median([result.image_dbfs for result in images])),
+        "peak_state_mv":     1e3 * peak,
+        "swing_margin_mv":   1e3 * (swing_v - peak),
+    }
+
+
+def figures(params, **overrides):
+    tones, centre = row_cases(), centre_cases()
+    results = run_cases(params, tones + centre, **overrides)
+    return worst(results[:len(tones)], results[len(tones):], params.swing_v)
+
+
+def dither_study(params, fractions=DITHER_FRACTIONS):
+    """Least and median SNDR and the peak state at each dither fraction, on the row's runs."""
+    cases = row_cases()
+    every = cases * len(fractions)
+    shares = np.repeat(fractions, len(cases))
+    results = run_cases(params, every, dither_fraction=shares)
+    study = []
+    for number, fraction in enumerate(fractions):
+        chunk = results[number * len(cases):(number + 1) * len(cases)]
+        study.append({
+            "fraction":       fraction,
+            "sndr_db":        min(result.sndr_db for result in chunk),
+            "sndr_median_db": float(np.median([result.sndr_db for result in chunk])),
+            "peak_state_mv":  1e3 * max(result.peak_state_v for result in chunk),
+        })
+    return study
+
+
+def agreement_tone_error_db(params, settle_samples, *, seed=1, phase=0.0, amplitude_fs=AMPLITUDE_FS):
+    """Tone error of the modulator bench's case, run from reset.
+
+    The loop starts from zero state with a coherent tone at bin 65 of 256
+    (5.078125 MHz), whose phase at the first sample is given, runs
+    settle_samples samples, and the 256 samples after them are read.
+    """
+    if settle_samples < 0:
+        raise ValueError("settle_samples must not be negative")
+    n = np.arange(settle_samples + AGREEMENT_POINTS)
+    inputs = amplitude_fs * params.vfs * np.sin(2.0 * np.pi * AGREEMENT_BIN * n / AGREEMENT_POINTS + phase)
+    bits = loop.simulate(params, inputs[None, :], [[seed, AGREEMENT_BIN, 0]]).bits[0, settle_samples:]
+
+    # The bench's own tone figure, fed the bits as a wave read at its own points
+    times = np.arange(AGREEMENT_POINTS, dtype=float)
+    waves = {"time": times, "dout": bits}
+    return tone_error_db(waves, -1.0, times, 0.0, amplitude_fs, AGREEMENT_BIN, AGREEMENT_POINTS)
+
+
+# -- command line ------------------------------------------------------------
+
+FORMATS = {"sndr_worst_bin": "{:d}", "image_worst_bin": "{:d}"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model", description="Figures of the modulator model for one parameter set.")
+    parser.add_argument("params", help="JSON parameter file")
+    parser.add_argument("--dither", action="store_true", help="also the least SNDR at each dither fraction")
+    parser.add_argument("--agreement", type=int, metavar="SAMPLES",
+                        help="print only the agreement case's tone_error_db, read after SAMPLES samples from reset")
+    parser.add_argument("--phase", type=float, default=0.0, help="input phase in rad at the agreement case's first sample")
+    args = parser.parse_args(argv)
+
+    try:
+        params = parameters.load(args.params)
+    except parameters.ParameterError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    if args.agreement is not None:
+        if args.agreement < 0:
+            parser.error("--agreement needs a sample count of at least 0")
+        print(f"tone_error_db = {agreement_tone_error_db(params, args.agreement, phase=args.phase):.4f}")
+        return 0
+
+    for name, value in figures(params).items():
+        print(f"{name} = {FORMATS.get(name, '{:.3f}').format(value)}")
+    if args.dither:
+        for row in dither_study(params):
+            percent = f"{100 * row['fraction']:g}"
+            print(f"sndr_dither{percent}_db = {row['sndr_db']:.3f}")
+            print(f"sndr_median_dither{percent}_db = {row['sndr_median_db']:.3f}")
+            print(f"peak_state_dither{percent}_mv = {row['peak_state_mv']:.3f}")
+    return 0
