@@ -168,18 +168,24 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    if args.agreement is not None:
-        if args.agreement < 0:
-            parser.error("--agreement needs a sample count of at least 0")
-        print(f"tone_error_db = {agreement_tone_error_db(params, args.agreement, phase=args.phase):.4f}")
-        return 0
+    if args.agreement is not None and args.agreement < 0:
+        parser.error("--agreement needs a sample count of at least 0")
 
-    for name, value in figures(params).items():
-        print(f"{name} = {FORMATS.get(name, '{:.3f}').format(value)}")
-    if args.dither:
-        for row in dither_study(params):
-            percent = f"{100 * row['fraction']:g}"
-            print(f"sndr_dither{percent}_db = {row['sndr_db']:.3f}")
-            print(f"sndr_median_dither{percent}_db = {row['sndr_median_db']:.3f}")
-            print(f"peak_state_dither{percent}_mv = {row['peak_state_mv']:.3f}")
+    lines = []
+    try:
+        if args.agreement is not None:
+            lines.append(f"tone_error_db = {agreement_tone_error_db(params, args.agreement, phase=args.phase):.4f}")
+        else:
+            for name, value in figures(params).items():
+                lines.append(f"{name} = {FORMATS.get(name, '{:.3f}').format(value)}")
+        if args.dither:
+            for row in dither_study(params):
+                percent = f"{100 * row['fraction']:g}"
+                lines.append(f"sndr_dither{percent}_db = {row['sndr_db']:.3f}")
+                lines.append(f"sndr_median_dither{percent}_db = {row['sndr_median_db']:.3f}")
+                lines.append(f"peak_state_dither{percent}_mv = {row['peak_state_mv']:.3f}")
+    except ValueError as error:
+        print(f"model: {args.params}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0

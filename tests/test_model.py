@@ -303,3 +303,12 @@ def test_agreement_reads_like_the_bench(typical):
     waves = {"time": np.arange(256.0), "dout": (bits + 1) / 2 * 1.2}
     assert modulator_post.tone_error_db(waves, -1.0, np.arange(256.0), 0.6, 0.5, 65, 256) == pytest.approx(expected)
 
+
+
+def test_agreement_command(typical, capsys):
+    assert figures.main([str(TYPICAL), "--agreement", "14", "--phase", "0.7"]) == 0
+    found = printed(capsys.readouterr().out)
+    assert list(found) == ["tone_error_db"]
+    assert found["tone_error_db"] == pytest.approx(figures.agreement_tone_error_db(typical, 14, phase=0.7), abs=1e-4)
+    with pytest.raises(SystemExit):
+        figures.main([str(TYPICAL), "--agreement", "-1"])
