@@ -19,12 +19,10 @@ import sys
 
 import numpy as np
 
-try:
-    from scripts import modulator_post, path_gain, settle
-except ImportError:
-    import modulator_post
-    import path_gain
-    import settle
+# the model package and these scripts are imported from the project's root
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from scripts import modulator_post, path_gain, settle  # noqa: E402
 
 # -- bench constants -----------------------------------------------------------
 # These follow the decks: mismatch.sp puts 0.3 V of input and the full DAC
@@ -36,6 +34,9 @@ PATH_SEGMENTS = (1.03e-6, 1.48e-6)
 PATH_VISITS   = 5
 PATH_PACKETS  = {0}
 PATH_GUARD    = 1e-9
+
+# RST is released at cycle 16 and VALID rises at cycle 30
+SETTLE_SAMPLES = 14
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 FAILURE_LINES = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|"
@@ -261,11 +262,13 @@ def transistor_tone(folder, environment):
 
 
 def report(values, names):
+    lines = []
     for name in names:
         value = values.get(name)
         if value is None or not math.isfinite(value):
             raise BenchError(f"model gave no finite {name}")
-        print(f"{name} = {value:.4f}")
+        lines.append(f"{name} = {value:.6g}")
+    print("\n".join(lines))
 
 
 def main(argv=None):
@@ -283,27 +286,37 @@ def main(argv=None):
                 raise BenchError(f"{name} is not set")
 
         from model import figures as model_figures
+        from model import parameters as model_parameters
 
         values = parameters(folder, environment)
+        try:
+            params = model_parameters.from_mapping(values)
+        except model_parameters.ParameterError as error:
+            raise BenchError(f"parameters: {error}") from None
+
         if options.bench == "agreement":
             transistor = transistor_tone(folder, environment)
-            model_tone = model_figures.agreement_tone_error_db(values)
-            print(f"transistor_tone_error_db = {transistor:.4f}")
-            print(f"model_tone_error_db = {model_tone:.4f}")
-            print(f"tone_delta_db = {model_tone - transistor:.4f}")
+            model_tone = model_figures.agreement_tone_error_db(params, SETTLE_SAMPLES)
+            report({"transistor_tone_error_db": transistor, "model_tone_error_db": model_tone,
+                    "tone_delta_db": model_tone - transistor}, ["transistor_tone_error_db",
+                                                                "model_tone_error_db", "tone_delta_db"])
             return 0
 
-        result = model_figures.figures(values)
+        result = model_figures.figures(params)
+        # The loop's own spur at the mirror of a few tones reaches -55 dBFS
+        # with matched paths, so the path image is the median over the runs
+        # and the loudest is printed apart.
+        result["image_loudest_dbfs"] = result["image_dbfs"]
+        result["image_dbfs"] = result["image_median_dbfs"]
         result["path_gain_pct"] = 100 * abs(values["gain_a"] - values["gain_b"]) / (
             0.5 * (abs(values["gain_a"]) + abs(values["gain_b"])))
         result.update({"gain_a": values["gain_a"], "gain_b": values["gain_b"],
                        "cross_pct": 100 * values["cross"], "k": values["k"],
                        "offset_mv": 1e3 * values["offset_v"], "noise_uv": 1e6 * values["noise_v"],
                        "ota_swing_mv": 1e3 * values["swing_v"]})
-        names = ["sndr_db", "sndr_median_db", "sndr_5mhz_db", "image_dbfs", "peak_state_mv",
-                 "swing_margin_mv", "path_gain_pct", "gain_a", "gain_b", "cross_pct", "k",
-                 "offset_mv", "noise_uv", "ota_swing_mv"]
-        report(result, names)
+        report(result, ["sndr_db", "sndr_median_db", "sndr_worst_bin", "sndr_5mhz_db", "image_dbfs",
+                        "image_loudest_dbfs", "peak_state_mv", "swing_margin_mv", "path_gain_pct",
+                        "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "noise_uv", "ota_swing_mv"])
     except BenchError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
