@@ -1,0 +1,9 @@
+// ============================================================================
+// broken_tb.sv  bench that must not compile
+// ============================================================================
+
+module broken_tb;
+    initial begin
+        $display("failures = 0")
+    end
+endmodule
