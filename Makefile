@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout pex modulator test check crossings clean
+.PHONY: all setup rtl logic layout pex modulator test check crossings clean
 
 all: rtl layout pex
 
@@ -20,6 +20,10 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $^
 
 rtl: build/rtl/sequencer.vvp
+
+# Icarus benches of the sequencer, as the logic bench runs them
+logic:
+	signoff sim signoff/guarel.toml logic
 
 # -- layout ------------------------------------------------------------------
 PYTHON_EXE ?= $(PYTHON)
