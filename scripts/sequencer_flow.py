@@ -142,9 +142,10 @@ def figures(work):
 # Flow
 # ============================================================================
 def run_flow(work):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise FlowError("FLOW_HOME is not set")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise FlowError(f"{name} is not set")
+    flow_home = os.environ["FLOW_HOME"]
 
     # Old results would let make skip every step.
     for folder in ("objects", "logs", "reports", "results"):

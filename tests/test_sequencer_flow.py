@@ -127,6 +127,7 @@ def test_bad_routing_figures_fail(tmp_path, drc, route, reason):
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", STAND_IN)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return monkeypatch
 
@@ -159,7 +160,9 @@ def test_hung_flow_times_out(stand_in, capsys):
     assert "timed out" in capsys.readouterr().err
 
 
-def test_no_flow_home_fails(stand_in, capsys):
-    stand_in.delenv("FLOW_HOME")
+@pytest.mark.parametrize("name", ["FLOW_HOME", "PDK_ROOT"])
+def test_unset_kit_fails(stand_in, capsys, name):
+    stand_in.setenv("STAND_IN", "finished")
+    stand_in.delenv(name, raising=False)
     assert sequencer_flow.main() == 1
-    assert "FLOW_HOME" in capsys.readouterr().err
+    assert f"{name} is not set" in capsys.readouterr().err
