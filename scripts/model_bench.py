@@ -185,21 +185,24 @@ def ota_block(folder, environment):
             "gain_curve": [[0.0, gain], [PACKET_STATE, peak], [swing, 0.5 * gain]]}
 
 
+DITHER_LEVELS = ("p", "n")
+
+
 def decisions_of(output):
-    """Pairs of input and decision from the lines 'decision VD BIT'."""
-    pairs = []
+    """Pairs of input and decision of each dither level, from the lines 'decision LEVEL VD BIT'."""
+    levels = {}
     for line in output.splitlines():
         words = line.split()
         if not words or words[0] != "decision":
             continue
         try:
-            vd, bit = float(words[1]), float(words[2])
+            level, vd, bit = words[1], float(words[2]), float(words[3])
         except (IndexError, ValueError):
             raise BenchError(f"offset: unreadable line '{line.strip()[:60]}'") from None
-        if len(words) != 3 or not math.isfinite(vd) or bit not in (0.0, 1.0):
+        if len(words) != 4 or level not in DITHER_LEVELS or not math.isfinite(vd) or bit not in (0.0, 1.0):
             raise BenchError(f"offset: unreadable line '{line.strip()[:60]}'")
-        pairs.append((vd, int(bit)))
-    return pairs
+        levels.setdefault(level, []).append((vd, int(bit)))
+    return levels
 
 
 def trip_point(pairs):
@@ -224,11 +227,24 @@ def trip_point(pairs):
     return 0.5 * (middles[0] + middles[-1])
 
 
+def comparator_shift(levels):
+    """Offset and dither amplitude (V) from the trip points of both dither levels.
+
+    The comparator says 1 above a trip point, so the offset that the model
+    adds to the state is the negative of their mean; the dither is half
+    their distance.
+    """
+    missing = [level for level in DITHER_LEVELS if level not in levels]
+    if missing:
+        raise BenchError(f"offset: no decisions at dither level {', '.join(missing)}")
+    trips = [trip_point(levels[level]) for level in DITHER_LEVELS]
+    return -0.5 * (trips[0] + trips[1]), 0.5 * abs(trips[0] - trips[1])
+
+
 def offset_block(folder, environment):
     output = run_deck("offset", "benches/offset.sp", folder, environment, raw=True)
-    # The comparator says 1 above the trip point, so the model's offset,
-    # added to the state, is its negative.
-    return {"offset_v": -trip_point(decisions_of(output))}
+    offset, dither = comparator_shift(decisions_of(output))
+    return {"offset_v": offset, "dither_v": dither}
 
 
 def noise_block(folder, environment):
@@ -243,6 +259,9 @@ def parameters(folder, environment):
     values = {"vfs": VFS, "gain_state_v": PACKET_STATE}
     for block in (path_block, ota_block, offset_block, noise_block):
         values.update(block(folder, environment))
+
+    # The model scales its dither to the nominal peak state k (VFS + VFS/2).
+    values["dither_fraction"] = values.pop("dither_v") / (values["k"] * 1.5 * VFS)
     values["source"] = (f"block benches at {environment.get('SIGNOFF_CORNER', '?')}"
                         f", seed {environment.get('SIGNOFF_SEED') or 'nominal'}")
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
@@ -313,10 +332,11 @@ def main(argv=None):
         result.update({"gain_a": values["gain_a"], "gain_b": values["gain_b"],
                        "cross_pct": 100 * values["cross"], "k": values["k"],
                        "offset_mv": 1e3 * values["offset_v"], "noise_uv": 1e6 * values["noise_v"],
+                       "dither_mv": 1e3 * params.dither_fraction * params.peak_state_v,
                        "ota_swing_mv": 1e3 * values["swing_v"]})
         report(result, ["sndr_db", "sndr_median_db", "sndr_worst_bin", "sndr_5mhz_db", "image_dbfs",
                         "image_loudest_dbfs", "peak_state_mv", "swing_margin_mv", "path_gain_pct",
-                        "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "noise_uv", "ota_swing_mv"])
+                        "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "dither_mv", "noise_uv", "ota_swing_mv"])
     except BenchError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1

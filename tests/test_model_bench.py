@@ -117,11 +117,36 @@ def test_trip_point_flicker_moves_it_within_its_width():
 
 
 def test_decisions_of_reads_and_rejects():
-    assert model_bench.decisions_of("vd = 1\ndecision -0.002 0\ndecision 0.001 1\n") == [(-0.002, 0), (0.001, 1)]
+    assert model_bench.decisions_of("vd = 1\ndecision p -0.002 0\ndecision n 0.001 1\ndecision p 0.003 1\n") == {
+        "p": [(-0.002, 0), (0.003, 1)], "n": [(0.001, 1)]}
+    for garbled in ("decision p -0.002\n", "decision p 0.001 0.5\n", "decision -0.002 0\n",
+                    "decision q 0.001 1\n", "decision p 0.001 1 2\n", "decision p nan 1\n"):
+        with pytest.raises(BenchError):
+            model_bench.decisions_of(garbled)
+
+
+# -- offset and dither -------------------------------------------------------------------
+
+def test_comparator_shift_known_answer():
+    levels = {"p": decisions(7.2e-3), "n": decisions(-5.2e-3)}
+    offset, dither = model_bench.comparator_shift(levels)
+    assert offset == pytest.approx(-1.0e-3, abs=0.5e-3)
+    assert dither == pytest.approx(6.2e-3, abs=0.5e-3)
+
+
+def test_comparator_shift_either_sign():
+    forward = model_bench.comparator_shift({"p": decisions(-8.2e-3), "n": decisions(4.2e-3)})
+    backward = model_bench.comparator_shift({"p": decisions(4.2e-3), "n": decisions(-8.2e-3)})
+    assert forward == pytest.approx(backward)
+    assert forward[0] == pytest.approx(2.0e-3, abs=0.5e-3)
+    assert forward[1] == pytest.approx(6.2e-3, abs=0.5e-3)
+
+
+def test_comparator_shift_without_a_level_fails():
     with pytest.raises(BenchError):
-        model_bench.decisions_of("decision -0.002\n")
+        model_bench.comparator_shift({"p": decisions(1e-3)})
     with pytest.raises(BenchError):
-        model_bench.decisions_of("decision 0.001 0.5\n")
+        model_bench.comparator_shift({})
 
 
 # -- input gain ------------------------------------------------------------------------
