@@ -22,8 +22,8 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # -- floorplan and placement -------------------------------------------------
-# The platform's power grid needs a core over 54 um wide, so the nine
-# registers sit at a low utilisation.
+# The platform's power grid needs a core over 54 um wide, so the registers
+# sit at a low utilisation.
 export CORE_UTILIZATION = 12
 export PLACE_DENSITY    = 0.60
 

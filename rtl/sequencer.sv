@@ -9,7 +9,8 @@ module sequencer (
     input  logic en_async,
     output logic pd,
     output logic rst,
-    output logic valid
+    output logic valid,
+    output logic dither
 );
 
     // Rising edges of clk counted from en_async rising
@@ -19,9 +20,15 @@ module sequencer (
     // The synchroniser takes the first two edges, so the count starts at 2
     localparam logic [4:0] SYNC_CYCLES = 5'd2;
 
-    logic       armed;
-    logic [4:0] cycle;
-    logic [4:0] cycle_next;
+    // The first 32 bits of the fraction of pi, whose top bit is 0. Sparse
+    // seeds (all ones, a single one) start the dither with a long run of equal
+    // bits.
+    localparam logic [30:0] DITHER_SEED = 31'h243F_6A88;
+
+    logic        armed;
+    logic [4:0]  cycle;
+    logic [4:0]  cycle_next;
+    logic [30:0] prbs;
 
     // -- synchroniser ---------------------------------------------------------
     // pd is the second stage, inverted, so it falls on the second edge.
@@ -53,5 +60,17 @@ module sequencer (
             valid <= cycle_next >= 5'(VALID_CYCLE);
         end
     end
+
+    // -- dither ---------------------------------------------------------------
+    // PRBS31, b[n] = b[n-28] xor b[n-31]. Bit 0 holds the oldest bit and
+    // bit 30 the newest, which leaves as dither.
+    always_ff @(posedge clk or negedge en_async) begin
+        if (!en_async)
+            prbs <= DITHER_SEED;
+        else if (!pd)
+            prbs <= {prbs[3] ^ prbs[0], prbs[30:1]};
+    end
+
+    assign dither = prbs[30];
 
 endmodule

@@ -18,6 +18,7 @@ module sequencer_reset_tb;
     logic pd;
     logic rst;
     logic valid;
+    logic dither;
 
     int checks          = 0;
     int unknown_outputs = 0;
@@ -28,7 +29,8 @@ module sequencer_reset_tb;
         .en_async (en_async),
         .pd       (pd),
         .rst      (rst),
-        .valid    (valid)
+        .valid    (valid),
+        .dither   (dither)
     );
 
     // ========================================================================
@@ -45,11 +47,12 @@ module sequencer_reset_tb;
 
     task automatic check();
         int count;
-        count = unknown(pd) + unknown(rst) + unknown(valid);
+        count = unknown(pd) + unknown(rst) + unknown(valid) + unknown(dither);
         checks = checks + 1;
         unknown_outputs = unknown_outputs + count;
         if (count != 0 && unknown_outputs <= REPORTED)
-            $display("unknown output at %0t ns: pd %b rst %b valid %b", $realtime, pd, rst, valid);
+            $display("unknown output at %0t ns: pd %b rst %b valid %b dither %b",
+                     $realtime, pd, rst, valid, dither);
     endtask
 
     // From the first fall of EN on, every edge of clk or EN is checked.
@@ -74,12 +77,14 @@ module sequencer_reset_tb;
         force dut.cycle = 5'bx;
         force dut.rst   = 1'bx;
         force dut.valid = 1'bx;
+        force dut.prbs  = 31'bx;
         #1;
         release dut.armed;
         release dut.pd;
         release dut.cycle;
         release dut.rst;
         release dut.valid;
+        release dut.prbs;
     endtask
 
     task automatic cycles(int count);

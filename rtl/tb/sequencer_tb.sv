@@ -10,6 +10,12 @@ module sequencer_tb;
     localparam realtime SAMPLE      = 0.05;
     localparam int      REPORTED    = 10;
 
+    // Dither seed, and the first 16 dither bits after PD falls, oldest on the
+    // left. The bits were computed offline with lfsr_signs of the loop model
+    // from the same seed (+1 read as 1).
+    localparam logic [30:0] DITHER_SEED  = 31'h243F_6A88;
+    localparam logic [0:15] FIRST_DITHER = 16'b1001_1011_1110_0001;
+
     logic clk      = 1'b0;
     logic en_async = 1'b0;
     logic clock_on = 1'b1;
@@ -17,6 +23,7 @@ module sequencer_tb;
     logic pd;
     logic rst;
     logic valid;
+    logic dither;
 
     int checks   = 0;
     int failures = 0;
@@ -26,7 +33,8 @@ module sequencer_tb;
         .en_async (en_async),
         .pd       (pd),
         .rst      (rst),
-        .valid    (valid)
+        .valid    (valid),
+        .dither   (dither)
     );
 
     // ========================================================================
@@ -42,16 +50,33 @@ module sequencer_tb;
     // count stops at 255 so that long runs cannot wrap it.
     int unsigned edges = 0;
 
-    always @(negedge en_async) edges = 0;
+    // Dither history, newest bit first, so b[n-28] and b[n-31] are bits 27
+    // and 30. It steps on every edge after the two of the synchroniser.
+    function automatic logic [30:0] reversed(logic [30:0] word);
+        for (int index = 0; index < 31; index++)
+            reversed[index] = word[30 - index];
+    endfunction
+
+    logic [30:0] history = reversed(DITHER_SEED);
+
+    always @(negedge en_async) begin
+        edges   = 0;
+        history = reversed(DITHER_SEED);
+    end
 
     always @(posedge clk)
-        if (en_async === 1'b1 && edges < 255)
-            edges = edges + 1;
+        if (en_async === 1'b1) begin
+            if (edges >= 2)
+                history = {history[29:0], history[27] ^ history[30]};
+            if (edges < 255)
+                edges = edges + 1;
+        end
 
-    wire enabled      = (en_async === 1'b1);
-    wire expect_pd    = !enabled || edges < 2;
-    wire expect_rst   = !enabled || edges < 16;
-    wire expect_valid =  enabled && edges >= 30;
+    wire enabled       = (en_async === 1'b1);
+    wire expect_pd     = !enabled || edges < 2;
+    wire expect_rst    = !enabled || edges < 16;
+    wire expect_valid  =  enabled && edges >= 30;
+    wire expect_dither = history[0];
 
     // ========================================================================
     // Comparison
@@ -60,11 +85,11 @@ module sequencer_tb;
     // once both sides have settled.
     task automatic compare();
         checks = checks + 1;
-        if (pd !== expect_pd || rst !== expect_rst || valid !== expect_valid) begin
+        if (pd !== expect_pd || rst !== expect_rst || valid !== expect_valid || dither !== expect_dither) begin
             failures = failures + 1;
             if (failures <= REPORTED)
-                $display("mismatch at %0t ns: edges %0d, dut pd %b rst %b valid %b, model pd %b rst %b valid %b",
-                         $realtime, edges, pd, rst, valid, expect_pd, expect_rst, expect_valid);
+                $display("mismatch at %0t ns: edges %0d, dut pd %b rst %b valid %b dither %b, model pd %b rst %b valid %b dither %b",
+                         $realtime, edges, pd, rst, valid, dither, expect_pd, expect_rst, expect_valid, expect_dither);
         end
     endtask
 
@@ -100,6 +125,26 @@ module sequencer_tb;
         #(width) en_async = !level;
     endtask
 
+    // The known answer catches a wrong tap or shift direction that the model
+    // and the design might share.
+    task automatic check_first_dither();
+        logic [0:15] seen;
+        raise_after_edge(3.0);
+        cycles(2);
+        for (int index = 0; index < 16; index++) begin
+            @(posedge clk);
+            #(SAMPLE) seen[index] = dither;
+        end
+        checks = checks + 1;
+        if (seen !== FIRST_DITHER) begin
+            failures = failures + 1;
+            $display("first dither bits %b, known answer %b", seen, FIRST_DITHER);
+        end
+        cycles(20);
+        drop_after_edge(3.0);
+        cycles(3);
+    endtask
+
     task automatic wake_up(realtime offset);
         raise_after_edge(offset);
         cycles(36);
@@ -125,6 +170,9 @@ module sequencer_tb;
     initial begin
         // power-up in reset
         cycles(4);
+
+        // known answer of the dither
+        check_first_dither();
 
         // normal wake-ups, EN rising at several phases of the clock
         foreach (offsets[index]) begin
