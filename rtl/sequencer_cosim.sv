@@ -6,7 +6,7 @@
 
 module sequencer_cosim (
     input  logic [1:0] in,
-    output logic [2:0] out
+    output logic [3:0] out
 );
 
     logic clk;
@@ -14,6 +14,7 @@ module sequencer_cosim (
     logic pd;
     logic rst;
     logic valid;
+    logic dither;
 
     // -- start-up -------------------------------------------------------------
     // ivlng writes the first inputs before time 0 without an event, so the
@@ -38,12 +39,13 @@ module sequencer_cosim (
         .en_async (en_async),
         .pd       (pd),
         .rst      (rst),
-        .valid    (valid)
+        .valid    (valid),
+        .dither   (dither)
     );
 
     // -- outputs --------------------------------------------------------------
     // d_cosim drives 0 until Icarus first runs, at the first input change.
     // pd and rst leave inverted, so that 0 already means powered down and reset.
-    assign out = {!pd, !rst, valid};
+    assign out = {!pd, !rst, valid, dither};
 
 endmodule
