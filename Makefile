@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl logic layout pex modulator test check crossings clean
+.PHONY: all setup rtl logic layout pex modulator test check crossings sweeps clean
 
 all: rtl layout pex
 
@@ -67,6 +67,22 @@ check: test rtl layout pex
 # block benches at the crossings of the supply, temperature and passive ranges
 crossings: setup rtl
 	signoff run crossings/crossings.toml
+
+# the model's sweeps at each corner, from the block benches of that corner;
+# a corner whose sndr row misses still gives its parameters
+SWEEP_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+MODEL_RUNS    := build/signoff/guarel.sim.model/spec/model
+
+sweeps: setup rtl pex
+	@for corner in $(SWEEP_CORNERS); do \
+		rm -rf build/sweeps/$$corner; \
+		signoff sim signoff/guarel.toml model --corner $$corner; \
+		test -f $(MODEL_RUNS)/$$corner/parameters.json || { echo "no parameters at $$corner"; exit 1; }; \
+		mkdir -p build/sweeps/$$corner; \
+		cp $(MODEL_RUNS)/$$corner/parameters.json build/sweeps/$$corner/; \
+		$(PYTHON) -m model.sweeps build/sweeps/$$corner/parameters.json build/sweeps/$$corner --no-plots || exit 1; \
+	done
+	$(PYTHON) scripts/sweep_summary.py build/sweeps doc/sweeps.rst
 
 clean:
 	rm -rf build

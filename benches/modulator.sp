@@ -34,7 +34,7 @@ REN   en_src EN 100
 .include benches/sequencer_cosim.inc
 
 * -- macro -------------------------------------------------------------------------
-XDUT INP INN VREFP VREFN IREF CLK PD RST DOUT VDDA VDDD 0 guarel
+XDUT INP INN VREFP VREFN IREF CLK PD RST DITH DOUT VDDA VDDD 0 guarel
 CDOUT DOUT 0 20f
 CVALID VALID 0 20f
 
