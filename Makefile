@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl logic layout pex modulator test check crossings sweeps clean
+.PHONY: all setup rtl logic layout pex modulator test check crossings sweeps plots clean
 
 all: rtl layout pex
 
@@ -82,7 +82,11 @@ sweeps: setup rtl pex
 		cp $(MODEL_RUNS)/$$corner/parameters.json build/sweeps/$$corner/; \
 		$(PYTHON) -m model.sweeps build/sweeps/$$corner/parameters.json build/sweeps/$$corner --no-plots || exit 1; \
 	done
-	$(PYTHON) scripts/sweep_summary.py build/sweeps doc/sweeps.rst
+	$(PYTHON) scripts/sweep_summary.py doc/sweeps.rst --sweeps build/sweeps
+
+# the datasheet's curves, from the sweeps and the last whole sign-off run
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/sweeps build/signoff/guarel/spec/values.csv doc/plots
 
 clean:
 	rm -rf build
