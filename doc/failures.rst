@@ -308,3 +308,39 @@ fresh clone stopped at tt in both ``modulator`` and ``powerdown`` with
 released, while ``phases``, ``integrator`` and the crossings had passed. There
 was no time left to find the node, so the committed generator is still the
 former one, and the lead stays in the pending list.
+
+16. Least SNDR under 46 dB at both slow corners without dither
+--------------------------------------------------------------
+
+The first model runs with parameters from the block benches
+(``signoff sim signoff/guarel.toml model`` at each corner, on the commit
+"Noise bench: state noise a sample from .noise with the sparse solver") gave
+a least SNDR of 47.19 dB at tt, 44.94 dB at ss_hot, 45.70 dB at ss_cold,
+46.81 dB at ff_hot and 46.88 dB at ff_cold, against the specification's
+46 dB. The medians were 49.0 to 49.4 dB. The worst run at both slow corners
+was the tone at bin 16601 (5.0662 MHz), whose path inputs move so slowly that
+each path behaves like a first-order modulator and settles into a pattern
+with a spur at the mirror of the tone.
+
+The model's dither study on the same parameters, with the comparator moved
+by a PRBS31 sign times a share of the 0.36 V peak state, gave the least SNDR
+below. A share of 2% lifted the least figure of the 60 runs at four corners
+and left tt within 0.03 dB. Over a wider set of 12 seeds a tone (240 runs a
+corner) it raised the 2nd percentile at every corner, by 0.11 to 0.68 dB.
+
+==================  =====  ======  =======  ======  =======
+Dither share (%)    tt     ss_hot  ss_cold  ff_hot  ff_cold
+==================  =====  ======  =======  ======  =======
+0                   47.19  44.94   45.70    46.81   46.88
+2                   47.16  46.11   47.62    47.08   47.34
+3                   47.31  47.70   47.26    47.15   46.69
+4                   46.38  45.68   47.12    46.99   46.62
+5                   47.04  47.27   46.39    46.95   46.99
+==================  =====  ======  =======  ======  =======
+
+The dither was therefore built on transistors. The sequencer drives a PRBS31
+bit that changes just after CLK rises, and two weak devices on the
+comparator's first stage shift its trip point by about 7 mV either way (2% of
+the peak state). The offset bench reads the trip point at both dither levels,
+and the model takes the dither amplitude from it at every corner and in every
+mismatch sample.
