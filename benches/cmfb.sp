@@ -43,7 +43,8 @@ XBIAS IREF PD VBP VBPC VBNC VBNS VBN VCMO VCMI VDDA 0 bias
 XPHASES CLK PD P1 P1B P2 P2B P1E P2E A1 A1B A2 A2B B1 B1B B2 B2B VDDD 0 phases
 XRES INP INN VREFP VREFN OUTP OUTN 0 DOUT VCMO VCMI VBP VBPC VBNC VBNS VBN
 + P1 P1B P2 P2B P1E P2E A1 A1B A2 A2B B1 B1B B2 B2B RST PD VDDA VDDD 0 resonator
-XCMP  OUTP OUTN P1B PD DECP DECN VDDA 0 comparator
+* both dither inputs high: no trip shift
+XCMP  OUTP OUTN P1B PD DECP DECN VDDA VDDA VDDA 0 comparator
 
 .control
 save v(P1) v(OUTP) v(OUTN) v(VCMO)

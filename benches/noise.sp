@@ -58,8 +58,8 @@ X1     vgn vgp outp outn vcmo vbp vbpc vbnc vbns vbn p1 p1b p2 p2b pd vdda 0 ota
 Xnet   inp inn vrefp vrefn vgp vgn outp outn off dout vcmo vcmi
 + p1 p1b p2 p2b p1e p2e a1 a1b a2 a2b off on off on rst
 + vdda vddd 0 resonator_network
-* comparator in precharge, as through phi1
-Xcmp   outp outn off pd decp decn vdda 0 comparator
+* comparator in precharge, as through phi1, with the dither off
+Xcmp   outp outn off pd decp decn vdda vdda vdda 0 comparator
 
 * -- DC paths -------------------------------------------------------------------
 * Bench elements, not circuit: noisy=0 keeps their thermal noise out of the

@@ -6,7 +6,8 @@ offset: comparator trip point on a slow differential ramp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * -- device under test -----------------------------------------------------
-Xdut inp inn clk pd outp outn vdda 0 comparator
+* both dither inputs high: no trip shift
+Xdut inp inn clk pd outp outn vdda vdda vdda 0 comparator
 
 * -- supply ----------------------------------------------------------------
 Vdda vdda 0 {vdd}

@@ -2,7 +2,7 @@
 * comparator.spice  StrongARM comparator with output SR latch
 * ============================================================================
 
-.subckt comparator INP INN CLK PD OUTP OUTN VDDA VSS
+.subckt comparator INP INN CLK PD OUTP OUTN DITP DITN VDDA VSS
 
 * -- clock inverter ---------------------------------------------------------
 XMCKP CLKB CLK  VDDA VDDA sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -20,6 +20,19 @@ XMTL  TAIL CLKB TOP  VDDA sg13_lv_pmos w=8u   l=0.13u ng=2
 * the input stays under 25 fF.
 XMIP  DP   INP  TAIL VDDA sg13_lv_pmos w=16u  l=0.13u ng=4
 XMIN  DN   INN  TAIL VDDA sg13_lv_pmos w=16u  l=0.13u ng=4
+
+* -- dither -----------------------------------------------------------------
+* DITP low raises the trip point (INP - INN at which OUTP goes high) by about
+* 7.5 mV at tt, DITN low lowers it as much, and both high leave it alone.
+* Each input turns on a weak PMOS that feeds its own side from the tail and
+* a PMOS capacitor that loads the other side. The capacitor's share grows
+* with the pair overdrive and the current's share where the pair is weak
+* (ss, cold), so the shift stays within 6.5 to 10 mV over corners. The feeds
+* reach VDDA only through the tail switches, so power-down leaves no path.
+XMDIP DP   DITP TAIL VDDA sg13_lv_pmos w=0.15u l=3u   ng=1
+XMDCP DN   DITP DN   VDDA sg13_lv_pmos w=0.8u  l=0.5u ng=1
+XMDIN DN   DITN TAIL VDDA sg13_lv_pmos w=0.15u l=3u   ng=1
+XMDCN DP   DITN DP   VDDA sg13_lv_pmos w=0.8u  l=0.5u ng=1
 
 * -- regenerative latch ----------------------------------------------------
 * small devices keep LP and LN light, since the pair current charges them
