@@ -6,19 +6,26 @@ comparator: decision time, polarity and power-down current
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * -- device under test -----------------------------------------------------
-* both dither inputs high: no trip shift
-Xdut inp inn clk pd outp outn vdda vdda vdda 0 comparator
+Xdut inp inn clk pd outp outn ditp ditn vdda 0 comparator
 
 * -- supply ----------------------------------------------------------------
 Vdda vdda 0 {vdd}
+
+* -- dither ------------------------------------------------------------------
+* both inputs high in the main run, DITP low in the dither stages
+.param main = 1
+Vditp ditp 0 {vdd*main}
+Vditn ditn 0 {vdd}
 
 * -- clock and power-down --------------------------------------------------
 * CLK stays high in power-down, as the phase generator leaves it. PD is
 * released in precharge so that the first decision is cycle 0, and raised
 * again after cycle 10 has set OUTP. CLK then stays high to the end.
-Vclk  clks 0 PULSE({vdd} 0 40n 100p 100p 25n 50n 11)
+.param pulses = 11
+.param tpd    = 575n
+Vclk  clks 0 PULSE({vdd} 0 40n 100p 100p 25n 50n {pulses})
 Rclk  clks clk 1k
-Vpd   pds  0 PWL(0 {vdd} 45n {vdd} 45.2n 0 575n 0 575.2n {vdd})
+Vpd   pds  0 PWL(0 {vdd} 45n {vdd} 45.2n 0 {tpd} 0 {tpd + 0.2n} {vdd})
 Rpd   pds  pd  1k
 
 * -- inputs, one decision per cycle ----------------------------------------
@@ -30,18 +37,30 @@ Rpd   pds  pd  1k
 .param cmn = {vdd/2}
 .param cml = 0.45
 .param cmh = {vdd/2 + 0.05}
-Vinp inps 0 PWL(0 {cmn+0.5m} 42.0n {cmn+0.5m}
+Vinp inpm 0 PWL(0 {cmn+0.5m} 42.0n {cmn+0.5m}
 + 92.0n  {cmn+0.5m} 92.2n  {cmn-0.5m} 142.0n {cmn-0.5m} 142.2n {cml+0.5m}
 + 192.0n {cml+0.5m} 192.2n {cml-0.5m} 242.0n {cml-0.5m} 242.2n {cmh+0.5m}
 + 292.0n {cmh+0.5m} 292.2n {cmh-0.5m} 342.0n {cmh-0.5m} 342.2n {cmn+0.2}
 + 392.0n {cmn+0.2}   392.2n {cmn-0.2}  442.0n {cmn-0.2}  442.2n {cml+5m}
 + 492.0n {cml+5m}    492.2n {cmh-5m}   542.0n {cmh-5m}   542.2n {cmn+5m})
-Vinn inns 0 PWL(0 {cmn-0.5m} 42.0n {cmn-0.5m}
+Vinn innm 0 PWL(0 {cmn-0.5m} 42.0n {cmn-0.5m}
 + 92.0n  {cmn-0.5m} 92.2n  {cmn+0.5m} 142.0n {cmn+0.5m} 142.2n {cml-0.5m}
 + 192.0n {cml-0.5m} 192.2n {cml+0.5m} 242.0n {cml+0.5m} 242.2n {cmh-0.5m}
 + 292.0n {cmh-0.5m} 292.2n {cmh+0.5m} 342.0n {cmh+0.5m} 342.2n {cmn-0.2}
 + 392.0n {cmn-0.2}   392.2n {cmn+0.2}  442.0n {cmn+0.2}  442.2n {cml-5m}
 + 492.0n {cml-5m}    492.2n {cmh+5m}   542.0n {cmh+5m}   542.2n {cmn-5m})
+
+* -- dither stage inputs -------------------------------------------------------
+* The dither stages drive a ramp from vstart to vend, or a level, which a
+* behavioural switch puts in place of the main inputs.
+.param vstart = 0
+.param vend   = 0
+.param tend   = 1065n
+Vdtp  inpd 0 PWL(0 {cmn + vstart/2} 65n {cmn + vstart/2} {tend} {cmn + vend/2})
+Vdtn  innd 0 PWL(0 {cmn - vstart/2} 65n {cmn - vstart/2} {tend} {cmn - vend/2})
+Bselp inps 0 V = v(inpm)*main + v(inpd)*(1 - main)
+Bseln inns 0 V = v(innm)*main + v(innd)*(1 - main)
+
 Rinp inps inp 1k
 Rinn inns inn 1k
 Cinp inp 0 300f
@@ -145,6 +164,67 @@ meas tran dmax max vdiff from=$&t0 to=$&t1
 meas tran dmin min vdiff from=$&t0 to=$&t1
 let kickback_mv = 1e3*max(abs(dmax - 1m), abs(dmin - 1m))
 echo "kickback_mv = $&kickback_mv"
+
+* ============================================================================
+* Decision with DITP low
+* ============================================================================
+* Stage 1 finds the trip point at DITP low on a ramp of 0.5 mV a cycle from
+* +3 mV, as the middle between the first 1 and the last 0, because the
+* decisions may flicker over about 0.5 mV there. Stage 2 is a single
+* decision, the first after power-down has cleared the latch, at 1 mV
+* beyond that point, so both outputs move.
+alterparam main = 0
+alterparam pulses = 21
+alterparam tpd = 2u
+alterparam vstart = 3m
+alterparam vend = 13m
+reset
+tran 0.1n 1030n 0 0.2n
+let vdiff = v(inp) - v(inn)
+let k = 0
+let ones = 0
+while k < 20
+  let tedge = 65n + 50n*k
+  let tread = tedge + 14n
+  meas tran vd find vdiff at=$&tedge
+  meas tran vp find v(outp) at=$&tread
+  meas tran vn find v(outn) at=$&tread
+  let bit = vp gt vn
+  if k = 0
+    let first = bit
+  end
+  if bit
+    if ones = 0
+      let first_one = vd
+    end
+    let ones = ones + 1
+  else
+    let last_zero = vd
+  end
+  let k = k + 1
+end
+
+* A trip point off the ramp or no decision at 1 mV beyond leaves the
+* figure out rather than fail a measure that the run rests on.
+if first = 0 & bit = 1
+  let trip = 0.5*(first_one + last_zero)
+  let beyond = trip + 1m
+  alterparam pulses = 1
+  alterparam vstart = $&beyond
+  alterparam vend = $&beyond
+  reset
+  tran 20p 80n 0 50p
+  meas tran vp find v(outp) at=79n
+  meas tran vn find v(outn) at=79n
+  if vp gt vn
+    let vh = 0.5*v(vdda)[0]
+    meas tran tck when v(clk)=$&vh rise=1 td=60n
+    meas tran trise when v(outp)=$&vh rise=1 td=$&tck
+    meas tran tfall when v(outn)=$&vh fall=1 td=$&tck
+    let dither_decision_ns = 1e9*(max(trise, tfall) - tck)
+    echo "dither_decision_ns = $&dither_decision_ns"
+  end
+end
 .endc
 
 .end
