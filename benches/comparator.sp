@@ -168,16 +168,16 @@ echo "kickback_mv = $&kickback_mv"
 * ============================================================================
 * Decision with DITP low
 * ============================================================================
-* Stage 1 finds the trip point at DITP low on a ramp of 0.5 mV a cycle from
-* +3 mV, as the middle between the first 1 and the last 0, because the
+* Stage 1 finds the trip point at DITP low on a ramp of 0.75 mV a cycle from
+* +9 mV, as the middle between the first 1 and the last 0, because the
 * decisions may flicker over about 0.5 mV there. Stage 2 is a single
 * decision, the first after power-down has cleared the latch, at 1 mV
 * beyond that point, so both outputs move.
 alterparam main = 0
 alterparam pulses = 21
 alterparam tpd = 2u
-alterparam vstart = 3m
-alterparam vend = 13m
+alterparam vstart = 9m
+alterparam vend = 24m
 reset
 tran 0.1n 1030n 0 0.2n
 let vdiff = v(inp) - v(inn)

@@ -29,10 +29,10 @@ Rpd   pds  pd  1k
 * -- differential ramp at VCMO ----------------------------------------------
 * 1 mV a cycle through the OTA outputs' 1 kOhm with 300 fF, from 20 mV
 * below the level's nominal trip point at the first decision to 19 mV above
-* it at the last. The trip points lie 6.5 to 10 mV from zero over corners,
+* it at the last. The trip points lie 13 to 20 mV from zero over corners,
 * so each stays inside the ramp with 12 mV of mismatch offset.
 .param cmn    = {vdd/2}
-.param centre = {7.5m*(2*ditp_low - 1)}
+.param centre = {16m*(2*ditp_low - 1)}
 .param first  = 65n
 .param tlast  = {first + 50n*cycles}
 .csparam cycles = {cycles}

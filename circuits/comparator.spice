@@ -23,16 +23,18 @@ XMIN  DN   INN  TAIL VDDA sg13_lv_pmos w=16u  l=0.13u ng=4
 
 * -- dither -----------------------------------------------------------------
 * DITP low raises the trip point (INP - INN at which OUTP goes high) by about
-* 7.5 mV at tt, DITN low lowers it as much, and both high leave it alone.
-* Each input turns on a weak PMOS that feeds its own side from the tail and
-* a PMOS capacitor that loads the other side. The capacitor's share grows
-* with the pair overdrive and the current's share where the pair is weak
-* (ss, cold), so the shift stays within 6.5 to 10 mV over corners. The feeds
-* reach VDDA only through the tail switches, so power-down leaves no path.
-XMDIP DP   DITP TAIL VDDA sg13_lv_pmos w=0.15u l=3u   ng=1
-XMDCP DN   DITP DN   VDDA sg13_lv_pmos w=0.8u  l=0.5u ng=1
-XMDIN DN   DITN TAIL VDDA sg13_lv_pmos w=0.15u l=3u   ng=1
-XMDCN DP   DITN DP   VDDA sg13_lv_pmos w=0.8u  l=0.5u ng=1
+* 14.5 mV at tt, DITN low lowers it as much, and both high leave it alone.
+* That is 4% of the 0.36 V peak state, the share at which the model's least
+* SNDR over mismatch was best. Each input turns on a weak PMOS that feeds its
+* own side from the tail and a PMOS capacitor that loads the other side. The
+* capacitor's share grows with the pair overdrive and the current's share
+* where the pair is weak (ss, cold), so the shift stays within 13 to 20 mV
+* over corners. The feeds reach VDDA only through the tail switches, so
+* power-down leaves no path.
+XMDIP DP   DITP TAIL VDDA sg13_lv_pmos w=0.6u l=3u   ng=1
+XMDCP DN   DITP DN   VDDA sg13_lv_pmos w=3.4u  l=0.5u ng=1
+XMDIN DN   DITN TAIL VDDA sg13_lv_pmos w=0.6u l=3u   ng=1
+XMDCN DP   DITN DP   VDDA sg13_lv_pmos w=3.4u  l=0.5u ng=1
 
 * -- regenerative latch ----------------------------------------------------
 * small devices keep LP and LN light, since the pair current charges them

@@ -46,6 +46,14 @@ module sequencer_cosim (
     // -- outputs --------------------------------------------------------------
     // d_cosim drives 0 until Icarus first runs, at the first input change.
     // pd and rst leave inverted, so that 0 already means powered down and reset.
-    assign out = {!pd, !rst, valid, dither};
+    // d_cosim cannot roll Icarus back, and ngspice often rejects a step at a
+    // clock edge, so an output event there stopped the run with a time
+    // reversal. The dither leaves the wrapper 12 ns after the edge instead,
+    // while the comparator is still in precharge; it decides at the falling
+    // edge, 25 ns after the rising one, so the bit it sees is the same.
+    logic dither_late;
+    assign #12 dither_late = dither;
+
+    assign out = {!pd, !rst, valid, dither_late};
 
 endmodule
