@@ -205,12 +205,6 @@ else
   let stop = poly_resistors_silent
 end
 
-* -- whole sweep ----------------------------------------------------------------
-* the plain integral from 1 kHz, DC-path peak included, for comparison only
-noise v(outp,outn) iin dec 20 1k 20g
-let sweep_uv = onoise_total*1e6
-echo "ota_noise_sweep_uv = $&sweep_uv"
-
 * ============================================================================
 * phi2, kT/C sampled onto Ci and the DAC capacitor
 * ============================================================================

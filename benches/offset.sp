@@ -19,16 +19,16 @@ Vditn ditn 0 {vdd*ditp_low}
 
 * -- clock and power-down --------------------------------------------------
 * CLK rises, and the comparator decides, at 65 ns + 50 ns k
-.param cycles = 40
-.param span   = 40m
+.param cycles = 36
+.param span   = 36m
 Vclk  clks 0 PULSE({vdd} 0 40n 100p 100p 25n 50n)
 Rclk  clks clk 1k
 Vpd   pds  0 PWL(0 {vdd} 45n {vdd} 45.2n 0)
 Rpd   pds  pd  1k
 
 * -- differential ramp at VCMO ----------------------------------------------
-* 1 mV a cycle through the OTA outputs' 1 kOhm with 300 fF, from 20 mV
-* below the level's nominal trip point at the first decision to 19 mV above
+* 1 mV a cycle through the OTA outputs' 1 kOhm with 300 fF, from 18 mV
+* below the level's nominal trip point at the first decision to 17 mV above
 * it at the last. The trip points lie 13 to 20 mV from zero over corners,
 * so each stays inside the ramp with 12 mV of mismatch offset.
 .param cmn    = {vdd/2}

@@ -127,7 +127,12 @@ Two commands do all of the set-up (Python packages, the compiled sequencer).
 `make check` is what continuous integration runs (`.ci/run`). `make layout`
 draws the OTA (`build/gds/ota.gds`), `make pex` extracts it, and
 `make crossings` runs the block benches at the crossings of the supply,
-temperature and passive ranges (`doc/crossings.rst`).
+temperature and passive ranges (`doc/crossings.rst`). Two records are too
+long for CI and have their own targets. `make sweeps` runs the model bench at
+each corner and then the model's sweeps of input level, tone frequency and
+path mismatch with those parameters, and writes `doc/sweeps.rst`. `make
+plots` draws the datasheet's curves into `doc/plots/` from the sweeps and
+from the `spec/values.csv` of the last `signoff run signoff/guarel.toml`.
 
 ## 4. Sign-off
 
@@ -160,10 +165,12 @@ fault (drains of MICN on the wrong fold node) caught by LVS.
 | `circuits/` | one block a file: `tgate`, `ota`, `bias`, `comparator`, `dac`, `phases`, `resonator`, `guarel` |
 | `layout/` | the OTA's klayout.db layout script, its picture generator and its extraction configuration |
 | `crossings/` | the configuration of the crossing corners, outside CI |
-| `rtl/` | wake-up sequencer and its co-simulation wrapper |
+| `rtl/` | wake-up sequencer with its PRBS31 dither, its co-simulation wrapper, and its testbench and reset test |
 | `benches/` | ngspice decks, one for each bench of `signoff/guarel.toml` |
-| `scripts/` | measurements on bench waveforms (tone, wake-up, settling, path gains, common-mode kick) and the finger merge of the extraction |
+| `model/` | the loop's difference equations with their non-idealities, the SNDR and image method, and the sweeps |
+| `scripts/` | measurements on bench waveforms (tone, wake-up, settling, path gains, common-mode kick), the model's block runs (`model_bench.py`), the sequencer's logic bench and flow runners, the sweep record and datasheet plots, and the finger merge of the extraction |
+| `flow/` | the stock OpenROAD flow's configuration of the sequencer |
 | `tests/` | tests of the scripts |
-| `doc/` | design review, design failures, crossings and the OTA layout picture |
+| `doc/` | datasheet with its plots, design review, design failures, crossings, the sweep record and the OTA layout picture |
 | `signoff/` | sign-off configurations of the macro and of the drawn OTA, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that the sign-off run applies to a copy |
