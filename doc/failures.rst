@@ -344,3 +344,39 @@ comparator's first stage shift its trip point by about 7 mV either way (2% of
 the peak state). The offset bench reads the trip point at both dither levels,
 and the model takes the dither amplitude from it at every corner and in every
 mismatch sample.
+
+17. Least SNDR under 46 dB in part of the mismatch samples
+-----------------------------------------------------------
+
+With the dither built at 2% of the peak state, the model's own study of
+``mismatch_sndr`` at ss_hot (20 parameter sets drawn around the corner's
+block figures, with path gains spread by 0.03%, carried share by 0.1%,
+comparator offset by 3 mV and dither by 5%) put 14 of the 20 under 46 dB.
+The same study gave 17 of 20 without dither, 10 of 20 at 3%, 3 of 20 at 4.5%
+and 4 of 20 at 6%, and 6 of 20 at ss_cold at 4.5% against 8 of 20 at 2.5%.
+The comparator's dither devices were therefore widened (feed 0.6u, capacitor
+3.4u), which gives 14.5 mV at tt and 13 to 20 mV over the corners, 3.6 to
+5.5% of the peak state. With it, ``signoff sim signoff/guarel.toml mismatch
+--corner ss_hot`` on the commit "Dither raised to 4% of the peak state"
+still gave 13 of 30 samples under 46 dB, from 45.12 dB (sample 28) to
+47.71 dB, while every nominal corner met the row (46.46 dB at ss_cold to
+47.19 dB at ff_cold).
+
+The cause is the loop itself. Each path is a first-order modulator, whose
+1-bit quantisation error, taken as white, gives only 44.8 dB at -6 dBFS and
+OSR 64. The row is met on the nominal corners because the undithered error is
+tonal and most of it falls out of band (median 48.2 to 49.1 dB), and its
+least value over 60 tones and seeds moves by about 0.5 dB (sigma) from one
+mismatch sample to the next. More dither whitens the error and lowers the
+median, so it cannot lift the least figure much further. The row stays in
+the pending list as unmet, with its best figure. A higher-order loop, the
+fourth-order cascade of the specification's later work, is the remedy.
+
+The same leak that the model takes from the path bench (0.7 to 1.2% a round
+trip) leaves a dead zone at low input. ``make sweeps`` shows no tone in the
+bitstream below -34 dBFS at tt and below -32 dBFS at the slow corners. A path
+idles at a fixed state of about k VFS/2, 0.12 V, and a small input in band
+builds up to only k x / e there before the leak takes it away, too little to
+move the comparator, so neither the 0.6 mV of state noise nor the dither
+breaks the pattern. The dynamic range is therefore 32 to 34 dB
+(``doc/sweeps.rst``), and only a smaller leak widens it.
