@@ -66,8 +66,11 @@ XCFCN CFON VCMO P2 P2B VDDA VSS tgate wn=14u wp=28u
 * in phi2 as the feedback capacitor, read crosswise in phi1 as an input.
 * The summing-node side opens first, through a series switch on the early
 * phase: a plate at the output swing injects charge that depends on the
-* state, and the pair must be floating before it does. Both series devices
-* are 8u so that the pair is no slower than one 4u switch.
+* state, and the pair must be floating before it does.
+* The early (summing-node) series devices are 4u against 8u on the phase
+* side. Their channel charge is released while the OTA loses its last
+* feedback path, and part of it crosses with the state: at 8u the round
+* trip lost 1.2% at ss_cold, at 4u 0.54%.
 * path A
 XSAP1 SAPS SAPO cap_cmim w=5.8u l=5.8u
 XSAP2 SAPS SAPO cap_cmim w=5.8u l=5.8u
@@ -75,9 +78,9 @@ XSAP3 SAPS SAPO cap_cmim w=5.8u l=5.8u
 XSAP4 SAPS SAPO cap_cmim w=5.8u l=5.8u
 XSAP5 SAPS SAPO cap_cmim w=5.8u l=5.8u
 XWAPG SAPS A2  SAPW VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWAPE SAPW P2E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XWAPE SAPW P2E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRAPG SAPS A1  SAPR VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XRAPE SAPR P1E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XRAPE SAPR P1E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWAPO SAPO OUTP A2 A2B VDDA VSS tgate wn=14u wp=28u
 XRAPO SAPO VCMO A1 A1B VDDA VSS tgate wn=14u wp=28u
 XSAN1 SANS SANO cap_cmim w=5.8u l=5.8u
@@ -86,9 +89,9 @@ XSAN3 SANS SANO cap_cmim w=5.8u l=5.8u
 XSAN4 SANS SANO cap_cmim w=5.8u l=5.8u
 XSAN5 SANS SANO cap_cmim w=5.8u l=5.8u
 XWANG SANS A2  SANW VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWANE SANW P2E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XWANE SANW P2E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRANG SANS A1  SANR VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XRANE SANR P1E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XRANE SANR P1E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWANO SANO OUTN A2 A2B VDDA VSS tgate wn=14u wp=28u
 XRANO SANO VCMO A1 A1B VDDA VSS tgate wn=14u wp=28u
 * path B
@@ -98,9 +101,9 @@ XSBP3 SBPS SBPO cap_cmim w=5.8u l=5.8u
 XSBP4 SBPS SBPO cap_cmim w=5.8u l=5.8u
 XSBP5 SBPS SBPO cap_cmim w=5.8u l=5.8u
 XWBPG SBPS B2  SBPW VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWBPE SBPW P2E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XWBPE SBPW P2E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRBPG SBPS B1  SBPR VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XRBPE SBPR P1E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XRBPE SBPR P1E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWBPO SBPO OUTP B2 B2B VDDA VSS tgate wn=14u wp=28u
 XRBPO SBPO VCMO B1 B1B VDDA VSS tgate wn=14u wp=28u
 XSBN1 SBNS SBNO cap_cmim w=5.8u l=5.8u
@@ -109,9 +112,9 @@ XSBN3 SBNS SBNO cap_cmim w=5.8u l=5.8u
 XSBN4 SBNS SBNO cap_cmim w=5.8u l=5.8u
 XSBN5 SBNS SBNO cap_cmim w=5.8u l=5.8u
 XWBNG SBNS B2  SBNW VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XWBNE SBNW P2E SUMN  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XWBNE SBNW P2E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRBNG SBNS B1  SBNR VSS sg13_lv_nmos w=8u l=0.13u ng=1
-XRBNE SBNR P1E SUMP  VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XRBNE SBNR P1E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWBNO SBNO OUTN B2 B2B VDDA VSS tgate wn=14u wp=28u
 XRBNO SBNO VCMO B1 B1B VDDA VSS tgate wn=14u wp=28u
 

@@ -344,3 +344,74 @@ comparator's first stage shift its trip point by about 7 mV either way (2% of
 the peak state). The offset bench reads the trip point at both dither levels,
 and the model takes the dither amplitude from it at every corner and in every
 mismatch sample.
+
+17. Round-trip leak of 0.7 to 1.2%
+----------------------------------
+
+The path block of the model bench read round-trip gains of 0.98997 at tt,
+0.98825 at ss_hot, 0.98778 at ss_cold and 0.9932 at both fast corners, with
+a carried share of 0.19 to 0.59%. The finite OTA gain accounts for about
+0.17% of this. The in-circuit gain, read as the output over the summing-node
+difference at the end of each phase, was 2200 to 2300 at ss_cold, and the
+summing-node difference was the same at the end of phi1 and phi2 (0.155 and
+0.158 mV for a 350 mV state), so the charge it leaves behind nearly cancels
+over a round trip.
+
+At ss_cold the loss appeared at the phase edges and nowhere else. A state of
+-359.5 mV in CF at the end of phi1 was written into the pair as -357.4 mV
+(0.59% low), and the voltage across the pair fell by another 0.54% as the
+write ended. It then held within 0.01 mV through the other path's visit, and
+the read returned it within 0.05%. As the write ends, the early series device
+turns off while the pair is still the OTA's only feedback path. The OTA
+output moved from -357.4 to -370.7 mV within 1 ns of that edge, so the part
+of the released channel charge that crosses the turning-off device depends on
+the state. The edge that costs the 0.59% in phi2 was not singled out.
+
+The suspects were tested one at a time on copies of the ss_cold path deck,
+as listed below.
+
+=====================================================  ========  =============
+Change to the copy                                     Gain      Carried (%)
+=====================================================  ========  =============
+none                                                   0.98778   0.59
+clock period 100 ns instead of 50 ns                   0.98803   0.54
+output-side tgates of the pairs ideal                  0.99305   0.14
+write tgates of the pairs ideal                        0.99320   0.15
+tgates of CF ideal                                     0.99245   0.59
+all series devices of the pairs ideal                  0.99577   0.10
+early (summing-node) series devices ideal              0.99540   0.12
+series devices without junction area                   0.98864   0.49
+early series devices 4u instead of 8u                  0.99464   0.23
+early series devices 16u instead of 8u                 0.96515   1.93
+=====================================================  ========  =============
+
+Ideal switches ("ideal" above) had 100 Ohm on and no charge. A longer clock
+period and the junctions of the series nodes each moved the gain by less than
+0.1%, so neither incomplete settling nor charge sharing at the series nodes
+is the cause. The leak grows faster than the width of the early series
+devices, so it comes from their channel charge. The ideal tgates of the pairs
+and of CF helped as well, but they change the same edges, and the parts do not
+add up.
+
+The eight early series devices (XWAPE to XRBNE) were narrowed from 8u to 4u,
+and the phase-side devices stay at 8u. The table below gives the model bench
+before and after the change (path A).
+
+=======  =================  ===============  ===============
+Corner   Gain               Carried (%)      Least SNDR (dB)
+=======  =================  ===============  ===============
+tt       0.98997 / 0.99450  0.194 / 0.078    47.10 / 46.25
+ss_hot   0.98825 / 0.99334  0.368 / 0.193    46.04 / 46.83
+ss_cold  0.98778 / 0.99464  0.593 / 0.233    46.20 / 46.64
+ff_hot   0.99315 / 0.99410  0.046 / 0.095    46.94 / 46.57
+ff_cold  0.99321 / 0.99614  -0.031 / -0.040  47.41 / 46.44
+=======  =================  ===============  ===============
+
+The least SNDR of the five corners rose from 46.04 to 46.25 dB, but it now
+falls at tt and at the fast corners, by up to 0.97 dB at ff_cold, while
+rising by 0.44 and 0.79 dB at the slow corners. The medians moved by less
+than 0.2 dB (49.12 to 49.11 dB at tt, 48.96 to 48.78 dB at ff_cold). At tt
+and at the fast corners the worst tone lies at bins 16383 to 16387, near the
+centre of the band, so the least figure there follows the pattern of a single
+tone more than the leak. ``integrator`` at ss_cold settled in 18.77 ns, against
+19.26 ns before.
