@@ -37,7 +37,9 @@ The table lists each failing case with its severity, the fix and its cover.
      - SNDR is taken as the minimum of 60 seeded model runs with a fixed
        method (2^16 samples, Hann window, bin 16639, whole lobes). LFSR dither
        at the comparator is the remedy, tried in the model first.
-     - rows ``sndr`` and ``mismatch_sndr``; both pending until the model exists
+     - rows ``sndr`` (every corner) and ``mismatch_sndr`` (60 samples), the
+       least of 60 seeded model runs by ``model/figures.py``; the dither is
+       built (Design failures, section 16)
    * - R2
      - serious
      - A 0.3 ns switch pole on a 3 ns loop time constant misses 0.1% in 20 ns.
@@ -56,8 +58,8 @@ The table lists each failing case with its severity, the fix and its cover.
      - An OTA with 0.5 V of swing at ss_cold keeps about 0.35 V at ss_hot,
        below the peak state of k = 0.5.
      - k = 0.4 (peak state 0.36 V) and the swing budget at both slow ends.
-     - row ``mismatch_swing`` (pending, model); ``benches/ota_dc.sp`` prints
-       the swing
+     - row ``mismatch_swing``, the OTA swing of each mismatch sample less
+       the model's peak state; ``benches/ota_dc.sp`` prints the swing
    * - R5
      - serious
      - With EN low and the clock held, a symmetric latch solves to its
@@ -87,7 +89,8 @@ The table lists each failing case with its severity, the fix and its cover.
      - moderate
      - At 50 dB of OTA gain a round trip loses 1.1% of the state.
      - 60 dB at VCMO and 54 dB across the peak state at the slow corners.
-     - ``benches/ota_dc.sp`` (gain figures); row ``sndr`` (pending)
+     - ``benches/ota_dc.sp`` (gain figures); row ``sndr``, whose model takes
+       the measured round-trip gain of each path and the OTA's gain curve
    * - R9
      - moderate
      - Switches sized for ss_cold at mid-rail load the OTA with about 1 pF and
@@ -101,7 +104,8 @@ The table lists each failing case with its severity, the fix and its cover.
        reads 0.8 dB low.
      - Tone and image are summed over their whole lobes and kept out of the
        noise.
-     - tests of the model's spectrum code (pending with the model)
+     - ``tests/test_spectrum.py`` (a tone at bin 16639 whose lobe crosses
+       the band edge reads its own amplitude)
    * - R11
      - moderate
      - The transfer phase has a feedback factor near 0.45 and about 50
@@ -118,7 +122,9 @@ The table lists each failing case with its severity, the fix and its cover.
      - The model counts the image as distortion and takes the minimum over
        seeded runs with tones spread across the band, several within 26 kHz
        of 5 MHz.
-     - row ``sndr`` (pending, model)
+     - row ``sndr``, on 20 odd-bin tones across the band (bin 16449 at
+       5.020 MHz and four bins within 1 kHz of 5 MHz among them), 3 seeds
+       each, image and harmonics counted as distortion; ``tests/test_spectrum.py``
    * - S2
      - serious
      - No bench looked at the transfer phase. Weak storage switches at
@@ -128,8 +134,8 @@ The table lists each failing case with its severity, the fix and its cover.
        and the model takes its leak and cross-path residue from the
        integrator bench's round trip of each path.
      - ``settle2_ns``, ``pm2_deg``, and ``gain_a``, ``gain_b`` and
-       ``cross_pct`` (the share CF carries into the other path) of the
-       mismatch bench; the model's use of them is pending
+       ``cross_pct`` (the share CF carries into the other path), which the
+       ``model`` and ``mismatch`` benches measure and feed to the model
    * - S3
      - serious
      - Blocks that meet every budget (0.7% leak, 10 mV, -68 dBFS) gave 45.5 dB
@@ -138,7 +144,10 @@ The table lists each failing case with its severity, the fix and its cover.
      - The LFSR dither and the comparator's dither input are carried as an
        open item of the model and comparator, to be tried in the model
        first.
-     - pending row ``dither``
+     - the model's dither study (Design failures, section 16); the
+       comparator's dither inputs, the sequencer's PRBS31 and the offset
+       bench's trip point at both dither levels; rows ``sndr`` and
+       ``mismatch_sndr``
    * - R12
      - serious
      - The OTA swung 366 mV against a 0.36 V peak state and gave 57.3 dB at
@@ -152,8 +161,7 @@ The table lists each failing case with its severity, the fix and its cover.
        VDDA. On the schematic ``ota_dc`` gives at least 61.9 dB (ff_hot) and
        546 mV (ss_hot), and ``integrator`` 18.2 ns at worst (ss_cold).
      - rows ``ota_gain`` and ``ota_swing`` at every corner, ``settling`` and
-       ``phase_margin`` on the extracted OTA; ``mismatch_swing`` is pending
-       with the model
+       ``phase_margin`` on the extracted OTA; ``mismatch_swing`` on the model
    * - R13
      - serious
      - Path B read back less than path A in all 60 mismatch samples.
@@ -223,7 +231,8 @@ The table lists each failing case with its severity, the fix and its cover.
        ss_cold and ss_hot samples of the former OTA). With the drawn OTA the
        60 samples of ``signoff run signoff/guarel.toml`` gave gains of 0.9862
        to 0.9893 and carried shares of 0.33 to 0.74%.
-     - row ``sndr`` (pending, model)
+     - rows ``sndr`` and ``mismatch_sndr``, whose model takes the measured
+       gains and carried share of the corner or sample
 
 3. Review of the regulated-cascode OTA
 --------------------------------------
@@ -286,8 +295,8 @@ covers yet is listed in the pending row ``ota_review``.
      - moderate
      - The offset of a cascode amplifier moves its sink's Vds, and with it
        gain and swing.
-     - Not covered. The row ``mismatch_swing`` (pending with the model) is
-       to take the swing of each mismatch sample.
+     - Row ``mismatch_swing``, which takes the swing and the gain curve from
+       the ``ota_dc`` run of each mismatch sample at ss_cold and ss_hot.
    * - V7
      - moderate
      - The common mode at ss_cold is slow after power-down and reset.

@@ -362,24 +362,27 @@ still gave 13 of 30 samples under 46 dB, from 45.12 dB (sample 28) to
 47.71 dB, while every nominal corner met the row (46.46 dB at ss_cold to
 47.19 dB at ff_cold).
 
-The cause is the loop itself. Each path is a first-order modulator, whose
-1-bit quantisation error, taken as white, gives only 44.8 dB at -6 dBFS and
-OSR 64. The row is met on the nominal corners because the undithered error is
-tonal and most of it falls out of band (median 48.2 to 49.1 dB), and its
-least value over 60 tones and seeds moves by about 0.5 dB (sigma) from one
-mismatch sample to the next. More dither whitens the error and lowers the
-median, so it cannot lift the least figure much further. The row stays in
-the pending list as unmet, with its best figure. A higher-order loop, the
-fourth-order cascade of the specification's later work, is the remedy.
+Each path is a first-order modulator, whose 1-bit quantisation error, taken
+as white, gives only 44.8 dB at -6 dBFS and OSR 64. The row is met because
+the error is tonal and most of it falls out of band, so its least value over
+60 tones and seeds is sensitive to anything that changes the patterns. The
+leak of 0.7 to 1.2% a round trip was the largest of those (section 18). With
+the early series devices of the storage pairs narrowed, which halved the
+leak at the slow corners, the same runs on the commit "Merge branch
+'work-leak'" gave 46.72 to 47.66 dB over the 30 ss_hot samples (sigma
+0.22 dB) and 46.54 to 47.46 dB over the 30 ss_cold samples (sigma 0.27 dB),
+every sample over 46 dB.
 
-The same leak that the model takes from the path bench (0.7 to 1.2% a round
-trip) leaves a dead zone at low input. ``make sweeps`` shows no tone in the
-bitstream below -34 dBFS at tt and below -32 dBFS at the slow corners. A path
-idles at a fixed state of about k VFS/2, 0.12 V, and a small input in band
-builds up to only k x / e there before the leak takes it away, too little to
-move the comparator, so neither the 0.6 mV of state noise nor the dither
-breaks the pattern. The dynamic range is therefore 32 to 34 dB
-(``doc/sweeps.rst``), and only a smaller leak widens it.
+The leak also leaves a dead zone at low input. ``make sweeps`` finds no tone
+in the bitstream below -34 dBFS at any corner, so the dynamic range is 34 dB
+(``doc/sweeps.rst``). A path idles at a fixed state, and a small input in
+band builds up to too little before the leak takes it away to move the
+comparator, so neither the state noise nor the dither breaks the pattern.
+The model with the leak set to zero and every other parameter of tt kept
+carries the tone at -40 dBFS (1.1 dB SNDR) and at -50 dBFS. Halving the leak
+did not move the dead zone by one 2 dB step of the sweep. The same sweeps
+give 45.5 dB at 4.9271 MHz at ff_cold in the band sweep (3 seeds), a tone
+that is not among the row's 20, which is listed there as a miss.
 
 18. Round-trip leak of 0.7 to 1.2%
 ----------------------------------

@@ -21,10 +21,11 @@ transfer function is 1 + z^-2 and its notch sits at exactly fs/4.
          |   +--------v----------------------------+      +------------+
   INN ---+-->| Ci -> ota (folded cascode, SC CMFB) |----->| comparator |-- DIN
              | CF, storage pairs A and B           | OUTP | StrongARM  |
-             +-------------------^-----------------+ OUTN +-----^------+
-                                 | P1 P2 P1E P2E A1 A2 B1 B2     | P1B
+             +-------------------^-----------------+ OUTN +---^--^-----+
+                                 | P1 P2 P1E P2E A1 A2 B1 B2  |  | P1B
   CLK --------------------> phases (non-overlapping four-phase) -+
-  EN  ---> sequencer (SystemVerilog) ---> PD, RST, VALID        DOUT = register
+  EN  ---> sequencer (SystemVerilog) ---> PD, RST, VALID      |
+                                     ---> DITH (PRBS31) ------+  DOUT = register
 ```
 
 Samples alternate between path A (even n) and path B (odd n). During phi1 of
@@ -32,7 +33,9 @@ a path, CF takes the charge of Ci (the input), of the DAC capacitor and of
 that path's storage pair read crosswise; during phi2 all of CF's charge moves
 into the same storage pair, read straight. The comparator decides as phi1
 ends, and the DAC register captures the decision on the next phi1 edge and
-drives DOUT.
+drives DOUT. A PRBS31 bit from the sequencer shifts the comparator's trip
+point by about 4% of the peak loop state either way, which breaks up the
+patterns that each path, a first-order loop of its own, would settle into.
 
 ## 2. Results
 
