@@ -45,7 +45,10 @@ CVALID VALID 0 20f
 set xtrtol=7
 * reltol 1e-3 halves the time points of this run; at tt it moved the tone by
 * 0.003 dB and the wake-up settling by 0.06 mV against 1e-4
-option reltol=1e-3
+* 1 TOhm from every node to ground: with the dither, the run at tt once
+* stopped with a time step too small as the comparator decided, and ran
+* clean at every corner with it
+option reltol=1e-3 rshunt=1e12
 save v(CLK) v(EN) v(VALID) v(DOUT) v(VDDA) v(VDDD) i(VDDA) i(VDDD)
 + v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbns) v(xdut.vbn) v(xdut.vcmo) v(xdut.vcmi)
 + v(xdut.outp) v(xdut.outn)

@@ -42,7 +42,10 @@ CVALID VALID 0 20f
 * as in the modulator bench, keep trtol at 7 beside the XSPICE bridges
 set xtrtol=7
 * reltol 1e-3 as in the modulator bench; at ff_hot it read 0.4508 uA, as 1e-4 did
-option reltol=1e-3
+* 1 TOhm from every node to ground: with the dither, the run at tt once
+* stopped with a time step too small as the comparator decided, and ran
+* clean at every corner with it
+option reltol=1e-3 rshunt=1e12
 save v(CLK) v(EN) v(PD) v(VALID) i(VDDA) i(VDDD)
 tran 0.2n 4.0u 0 1n uic
 meas tran idda_run avg i(VDDA) from=2.0u to=2.5u

@@ -379,8 +379,9 @@ in the bitstream below -34 dBFS at any corner, so the dynamic range is 34 dB
 band builds up to too little before the leak takes it away to move the
 comparator, so neither the state noise nor the dither breaks the pattern.
 The model with the leak set to zero and every other parameter of tt kept
-carries the tone at -40 dBFS (1.1 dB SNDR) and at -50 dBFS. Halving the leak
-did not move the dead zone by one 2 dB step of the sweep. The same sweeps
+shows the tone at -40 dBFS (1.1 dB SNDR), where the measured leak leaves
+none. Halving the leak moved the dead zone by at most one 2 dB step of the
+sweep (-32 to -34 dBFS at the slow corners). The same sweeps
 give 45.5 dB at 4.9271 MHz at ff_cold in the band sweep (3 seeds), a tone
 that is not among the row's 20, which is listed there as a miss.
 
@@ -455,3 +456,30 @@ and at the fast corners the worst tone lies at bins 16383 to 16387, near the
 centre of the band, so the least figure there follows the pattern of a single
 tone more than the leak. ``integrator`` at ss_cold settled in 18.77 ns, against
 19.26 ns before.
+
+19. Time reversal in the co-simulated sequencer
+-----------------------------------------------
+
+With the dither wired from the sequencer, the whole-circuit run at tt
+stopped with "time reversal in Icarus Shim VPI" at 375 ns and twice more.
+d_cosim cannot roll Icarus back, and a dither bit leaving the logic at every
+rising clock edge put an output event where ngspice often rejects a time
+step and backs up behind it. Before the dither, the logic's outputs changed
+three times in a run. The co-simulation wrapper was first made to pass the
+dither out 12 ns after the edge, which ran clean at tt, but the run of
+``.ci/run`` on the commit "Pending list after the model, dither and leak
+work" still stopped the same way at ss_cold in ``modulator`` and at ss_hot in
+``powerdown``, at the delayed events. ``xtrtol`` 4 in place of 7 did not
+help. At 22 ns after the edge, when the integrator has settled and the
+comparator is still in precharge, both benches ran clean at all five
+corners. The delay is in the simulation wrapper only; the comparator decides
+at the falling edge, so it sees the same bit as with the register's own
+output.
+
+With the dither leaving at 22 ns, the whole-circuit run at tt then stopped
+once with "Timestep too small" at 10.45 us, 1.5 ns after a falling clock
+edge, as the comparator decided. A 1 TOhm shunt from every node to ground
+(``rshunt``) in the whole-circuit and power-down decks let all ten runs
+finish at the five corners, with the tone error at tt moved from -0.058 to
+-0.052 dB. A dither leaving at 17 ns brought the time reversal back at two
+corners of ``powerdown``.

@@ -46,13 +46,15 @@ module sequencer_cosim (
     // -- outputs --------------------------------------------------------------
     // d_cosim drives 0 until Icarus first runs, at the first input change.
     // pd and rst leave inverted, so that 0 already means powered down and reset.
-    // d_cosim cannot roll Icarus back, and ngspice often rejects a step at a
-    // clock edge, so an output event there stopped the run with a time
-    // reversal. The dither leaves the wrapper 12 ns after the edge instead,
-    // while the comparator is still in precharge; it decides at the falling
-    // edge, 25 ns after the rising one, so the bit it sees is the same.
+    // d_cosim cannot roll Icarus back, and ngspice often rejects a step near
+    // an output event while the OTA is still settling, so a dither event at
+    // the clock edge, and still at 12 ns after it, stopped runs with a time
+    // reversal. The dither leaves the wrapper 22 ns after the rising edge,
+    // when the integrator has settled and the comparator is in precharge; it
+    // decides at the falling edge, 25 ns after the rising one, so the bit it
+    // sees is the one the register holds.
     logic dither_late;
-    assign #12 dither_late = dither;
+    assign #22 dither_late = dither;
 
     assign out = {!pd, !rst, valid, dither_late};
 
