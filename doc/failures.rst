@@ -169,7 +169,7 @@ read with the other path empty is 0.62% at ss_cold, where the former fit
 gave 0.52%.
 
 12. Slow regulating amplifiers
------------------------------
+------------------------------
 
 To raise the gain at ff_hot, the inputs of the cascode amplifiers were
 lengthened to 8u/1u and their mirrors to 8u/4u. ``ota_dc`` gained about 1 dB

@@ -1,0 +1,208 @@
+.. ============================================================================
+.. datasheet.rst  Guarel bandpass delta-sigma modulator, datasheet
+.. ============================================================================
+
+Guarel datasheet
+================
+
+1. Description
+--------------
+
+Guarel is a second-order bandpass delta-sigma modulator hard macro for IHP
+SG13G2. It digitises the 156.25 kHz band from 4.921875 to 5.078125 MHz into a
+1-bit stream at 20 MHz (OSR 64). The loop filter is a fully differential
+RAM-type pseudo-2-path switched-capacitor resonator built around one folded
+cascode OTA with switched-capacitor common-mode feedback. Even samples belong
+to path A and odd samples to path B, and each path keeps its state as charge
+on its own pair of storage capacitors. The noise transfer function is
+1 + z^-2, with its notch at exactly fs/4 because the path sequence comes from
+the clock.
+
+A StrongARM comparator decides as phi1 ends, and a 1-bit capacitive DAC feeds
+the decision back two samples later on the same path. A PRBS31 dither from
+the sequencer shifts the comparator's trip point by about 2% of the peak loop
+state either way, which breaks up the patterns that each path would otherwise
+settle into. A four-phase non-overlapping generator makes the switch phases
+from CLK, the bias takes a 10 uA reference current and has a power-down
+input, and a SystemVerilog sequencer holds the loop in reset after enable and
+flags valid output.
+
+The OTA is drawn and extracted. The other blocks are simulated from their
+schematics with estimated wire loads.
+
+2. Pins
+-------
+
+The macro has the pins below. Both supplies take the same value.
+
+=============  =========  ==============================================================
+Pin            Direction  Function
+=============  =========  ==============================================================
+VDDA           supply     OTA, bias, references and comparator
+VDDD           supply     phase generator, switch drivers, DAC register and sequencer
+VSS            ground     common ground
+INP, INN       input      signal, common mode VDDA/2, full scale 0.6 V peak differential
+VREFP, VREFN   input      DAC reference, VREFP - VREFN = 0.6 V centred on VDDA/2
+IREF           input      10 uA reference current sunk by the bias
+CLK            input      20 MHz clock, 50% duty
+EN             input      enable, asynchronous; low powers the macro down without a clock
+DOUT           output     bitstream, registered on CLK
+VALID          output     high once DOUT is valid after enable
+=============  =========  ==============================================================
+
+3. Operating conditions
+-----------------------
+
+Every figure of this datasheet holds over the conditions below.
+
+=====================  ============  ============  ============  ======
+Parameter              Minimum       Typical       Maximum       Unit
+=====================  ============  ============  ============  ======
+VDDA = VDDD            1.08          1.20          1.32          V
+Temperature            -40           27            85            C
+Clock frequency                      20                          MHz
+Reference current                    10                          uA
+Input common mode                    VDDA/2                      V
+=====================  ============  ============  ============  ======
+
+The corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
+-40 C), ff_hot (1.32 V, 85 C) and ff_cold (1.32 V, -40 C), with the kit's
+worst-case passives at the slow corners and best-case passives at the fast
+ones.
+
+4. Electrical characteristics
+-----------------------------
+
+The table below gives each figure over the five corners, and over the 60
+mismatch samples (30 each at ss_cold and ss_hot) where it says so. The
+source column says how the figure was made. "Model" is the behavioural model
+with parameters from block simulations at the same corner, "transistors" is
+a simulation of the circuit with the extracted OTA and the other blocks from
+their schematics with estimated wire loads, and "schematic" is a block bench
+without the OTA. "CI" in the run column is the run of ``.ci/run`` in a fresh clone
+on the commit "Co-simulated dither leaves the wrapper 22 ns after the edge"
+(its ``signoff run signoff/guarel.toml``). "Sweeps" is ``make sweeps`` on the
+commit "Merge branch 'work-leak'", whose circuits and model benches are the
+same (``doc/sweeps.rst``). The typical value is the one at tt.
+
+==============================================  =======  =======  =======  =====  ==========================  ==========
+Parameter                                       Minimum  Typical  Maximum  Unit   Source                      Run
+==============================================  =======  =======  =======  =====  ==========================  ==========
+SNDR at -6 dBFS, least of 60 runs               46.94    47.16    47.51    dB     model                       CI
+SNDR at -6 dBFS, median of 60 runs              48.41    48.74    48.74    dB     model                       CI
+SNDR at -6 dBFS, tone at exactly 5 MHz          48.68    50.50    51.07    dB     model                       CI
+SNDR at -6 dBFS over 60 mismatch samples        46.54             47.66    dB     model                       CI
+Peak SNDR (at -2 dBFS)                          53.3     54.2     54.2     dB     model                       sweeps
+Dynamic range (0 dB SNDR level to 0 dBFS)                34                dB     model                       sweeps
+Path image at -6 dBFS, median of runs           -75.6    -75.6    -74.3    dBFS   model                       CI
+Path image over 60 mismatch samples             -77.8             -73.4    dBFS   model                       CI
+Path gain difference over 60 mismatch samples   0.0001            0.027    %      transistors                 CI
+Round-trip gain of a path                       0.9933   0.9945   0.9961          transistors                 CI
+Carried share into the other path               -0.04    0.08     0.23     %      transistors                 CI
+Swing margin over 60 mismatch samples           158                        mV     model, transistors          CI
+State noise a sample (estimate)                 522      583      650      uV     transistors, ``.noise``     CI
+Comparator dither, each way                     13.0     14.5     20.0     mV     schematic                   CI
+Comparator offset over 60 mismatch samples      -8.5              5.0      mV     schematic                   CI
+Tone error at 5.078125 MHz, -6 dBFS             -0.126   -0.052   -0.016   dB     transistors                 CI
+Model less transistor tone at tt                         0.047             dB     model, transistors          CI
+Power at tt                                              0.495             mW     transistors                 CI
+Power-down current, VDDA                                 0.053    0.447    uA     transistors                 CI
+EN to VALID                                     1.475    1.475    1.475    us     transistors                 CI
+Settling error when VALID rises                          1.33     2.48     mV     transistors                 CI
+Integrator settling to 0.1%                     11.84    13.37    18.77    ns     transistors                 CI
+Phase margin, integrating phase                 73.4     79.7     79.9     deg    transistors                 CI
+Common-mode phase margin                        90.6     90.6     96.5     deg    transistors                 CI
+OTA DC gain                                     61.9     65.6     68.6     dB     transistors                 CI
+OTA linear swing, peak differential             546      709      870      mV     transistors                 CI
+Comparator decision, 1 mV at VDDA/2             0.40     0.68     2.69     ns     schematic                   CI
+==============================================  =======  =======  =======  =====  ==========================  ==========
+
+The SNDR of a corner is the least over 60 seeded runs of 2^16 samples at
+-6 dBFS, 20 coherent odd-bin tones across the band with 3 seeds each,
+Hann-windowed, with the tone's whole lobe as signal and the path image and
+harmonics counted as distortion. A tone at exactly 5 MHz (bin 16384) makes
+each path see a constant input and is given on its own line. The path image
+is the median over the same runs, because the loop's own pattern puts a spur
+on the image bin of a few tones even with matched paths. Offsets are
+untrimmed. The state noise is an estimate from ``.noise`` (section 8).
+
+5. Typical performance curves
+-----------------------------
+
+The curves below are drawn by ``scripts/datasheet_plots.py`` (``make
+plots``) from ``make sweeps`` and from the ``spec/values.csv`` of the run
+named in section 4. Each SNDR point of the sweeps is the least over 3 seeds.
+The spectrum is the model's output at -6 dBFS and 5.0778 MHz at tt.
+
+.. image:: plots/spectrum.png
+
+Below -34 dBFS the bitstream carries no tone at any corner. Each path idles
+in a fixed pattern that a small input cannot move against the round-trip leak
+(Design failures, section 17), so the dynamic range is 34 dB.
+
+.. image:: plots/sndr_level.png
+
+The SNDR across the band at -6 dBFS stays above 46 dB except at 4.9271 MHz
+at ff_cold (45.5 dB over 3 seeds), a tone that is not among the 20 of the
+SNDR figure.
+
+.. image:: plots/sndr_band.png
+
+The path gains of the 60 mismatch samples differ by far less than the
+specification's 0.3%.
+
+.. image:: plots/path_gain.png
+
+The wake-up time of the transistor runs is shown beside the sequencer's
+cycle timing.
+
+.. image:: plots/wakeup.png
+
+6. Wake-up and power-down
+-------------------------
+
+EN is asynchronous. While it is low the bias, OTA and comparator are powered
+down, the phases are held, the DAC register and DOUT are cleared and no clock
+is needed. After EN rises the sequencer counts rising CLK edges as in the
+table below, and VALID marks the first valid DOUT.
+
+=======================  =============  =================================================
+Event                    CLK edge       Action
+=======================  =============  =================================================
+EN rises                 0              synchroniser armed, PD still high
+PD falls                 2              bias, OTA and comparator start, dither starts
+RST falls                16             loop released from reset
+VALID rises              30             DOUT valid
+EN falls                 any            PD and RST high at once, VALID low, no clock needed
+=======================  =============  =================================================
+
+At 20 MHz VALID rose 1.475 us after EN at every corner in the whole-circuit
+runs, and the bias voltages and the output common mode were then within
+2.48 mV of their final values (section 4).
+The logic is checked by a self-checking testbench against a reference model
+and by a reset test from unknown registers, both in Icarus Verilog, and goes
+through the stock OpenROAD flow for IHP SG13G2 at the slow and fast corners.
+
+7. Layout
+---------
+
+The OTA and its common-mode feedback are drawn (``layout/ota.py``), the input
+pair common-centroid over two rows with dummies, the sinks, top sources and
+cascodes interdigitated, the four CMFB capacitors equal and mirrored, and
+the two halves mirror-symmetric inside well and substrate tie rings. The cell
+measures 18,769 um2. It passes the kit's DRC and matches its schematic in
+LVS (44 devices, 17 ports), and every bench simulates its capacitance-only
+extraction. The other blocks are not drawn yet. The figure below shows the
+drawn OTA.
+
+.. image:: ota_layout.png
+   :width: 60%
+
+8. Notes
+--------
+
+The noise figure is an estimate from ``.noise``. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the sampled kT/C
+of Ci and of the DAC capacitor and the OTA's noise at the integrating-phase
+feedback factor are folded into one state noise a sample, which the model
+injects as a seeded sequence. The comparator and OTA offsets are untrimmed.
