@@ -15,6 +15,11 @@ class ParameterError(ValueError):
     pass
 
 
+def peak_state_v(k, vfs):
+    """Nominal peak state k (VFS + |x|) at -6 dBFS, the scale of the dither."""
+    return 1.5 * k * vfs
+
+
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     k:               float
@@ -42,8 +47,7 @@ class Parameters:
 
     @property
     def peak_state_v(self):
-        """Nominal peak state k (VFS + |x|) at -6 dBFS, the scale of the dither."""
-        return 1.5 * self.k * self.vfs
+        return peak_state_v(self.k, self.vfs)
 
 
 # -- checks ------------------------------------------------------------------

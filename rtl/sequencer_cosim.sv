@@ -43,9 +43,6 @@ module sequencer_cosim (
         .dither   (dither)
     );
 
-    // -- outputs --------------------------------------------------------------
-    // d_cosim drives 0 until Icarus first runs, at the first input change.
-    // pd and rst leave inverted, so that 0 already means powered down and reset.
     // d_cosim cannot roll Icarus back, and ngspice often rejects a step near
     // an output event while the OTA is still settling, so a dither event at
     // the clock edge, and still at 12 ns after it, stopped runs with a time
@@ -56,6 +53,9 @@ module sequencer_cosim (
     logic dither_late;
     assign #22 dither_late = dither;
 
+    // -- outputs --------------------------------------------------------------
+    // d_cosim drives 0 until Icarus first runs, at the first input change.
+    // pd and rst leave inverted, so that 0 already means powered down and reset.
     assign out = {!pd, !rst, valid, dither_late};
 
 endmodule

@@ -260,8 +260,9 @@ def parameters(folder, environment):
     for block in (path_block, ota_block, offset_block, noise_block):
         values.update(block(folder, environment))
 
-    # The model scales its dither to the nominal peak state k (VFS + VFS/2).
-    values["dither_fraction"] = values.pop("dither_v") / (values["k"] * 1.5 * VFS)
+    # The model scales its dither to its nominal peak state.
+    from model.parameters import peak_state_v
+    values["dither_fraction"] = values.pop("dither_v") / peak_state_v(values["k"], VFS)
     values["source"] = (f"block benches at {environment.get('SIGNOFF_CORNER', '?')}"
                         f", seed {environment.get('SIGNOFF_SEED') or 'nominal'}")
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
