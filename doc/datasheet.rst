@@ -80,8 +80,8 @@ with parameters from block simulations at the same corner, "transistors" is
 a simulation of the circuit with the extracted OTA and the other blocks from
 their schematics with estimated wire loads, and "schematic" is a block bench
 without the OTA. "CI" in the run column is the run of ``.ci/run`` in a fresh clone
-on the commit "Co-simulated dither leaves the wrapper 22 ns after the edge"
-(its ``signoff run signoff/guarel.toml``). "Sweeps" is ``make sweeps`` on the
+on the commit "Model runner takes the dither scale from the model's own peak
+state" (its ``signoff run signoff/guarel.toml``). "Sweeps" is ``make sweeps`` on the
 commit "Merge branch 'work-leak'", whose circuits and model benches are the
 same (``doc/sweeps.rst``). The typical value is the one at tt.
 

@@ -40,8 +40,10 @@ patterns that each path, a first-order loop of its own, would settle into.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME, on the commit "Co-simulated dither leaves the wrapper 22 ns after
-the edge" (the last run of section 2.1). Its `signoff run
+empty HOME, on the commit "Model runner takes the dither scale from the
+model's own peak state" (the last run of section 2.1), which gave the same
+figures as the run on "Co-simulated dither leaves the wrapper 22 ns after the
+edge". Its `signoff run
 signoff/guarel.toml` simulates the drawn OTA from its extraction
 (capacitance only, fingers merged) and every other block from its schematic
 with estimated wire loads. The model rows use the behavioural model
@@ -123,7 +125,8 @@ empty HOME on this machine (8 cores).
 | "Phase generator: early lead from a poly resistor" (failed, reverted) | 7,844 s | 1,026 s |
 | "Trial phase generator taken out" (circuits before the model and dither) | 7,954 s | 1,037 s |
 | "Pending list after the model, dither and leak work" (failed, see below) | 8,837 s | 1,343 s |
-| "Co-simulated dither leaves the wrapper 22 ns after the edge" (present) | 9,268 s | 1,409 s |
+| "Co-simulated dither leaves the wrapper 22 ns after the edge" | 9,268 s | 1,409 s |
+| "Model runner takes the dither scale from the model's own peak state" (present) | 8,017 s | 1,232 s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
@@ -140,9 +143,10 @@ run at tt, the planted fault of the model (the model bench at five corners
 again), the logic bench and the stock flow of the sequencer (about 70 s).
 The fifth run stopped at ss_cold in the whole-circuit run and at ss_hot in
 the power-down run with a time reversal in the co-simulated sequencer
-(Design failures, section 19). The last run's total, 9,268 s, is under
-the 10,000 s that keeps a 2-core machine inside the 120 minutes of CI; on
-two cores it is about 77 minutes of simulation.
+(Design failures, section 19). The last two runs simulated the same netlists
+and gave the same figures; their totals, 9,268 s and 8,017 s, are under the
+10,000 s that keeps a 2-core machine inside the 120 minutes of CI, about 77
+minutes of simulation on two cores at the larger.
 
 ## 3. Use
 
