@@ -4,9 +4,10 @@
 
 PYTHON   ?= python3
 IVERILOG ?= iverilog
+JOBS     ?= 2
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl logic layout pex modulator test check crossings sweeps plots clean
+.PHONY: all setup rtl logic layout pex modulator test check crossings mismatch-settling sweeps plots clean
 
 all: rtl layout pex
 
@@ -67,6 +68,12 @@ check: test rtl layout pex
 # block benches at the crossings of the supply, temperature and passive ranges
 crossings: setup rtl
 	signoff run crossings/crossings.toml
+
+# integrator settling and the cascode amplifiers' headroom in the 30
+# mismatch samples at ss_cold; the tables land in build/records/
+mismatch-settling: setup rtl pex
+	signoff sim records/mismatch.toml integrator --samples 30 -j $(JOBS) --out build/records/settling
+	signoff sim records/mismatch.toml ota_op --schematic --samples 30 -j $(JOBS) --out build/records/ota_op
 
 # the model's sweeps at each corner, from the block benches of that corner;
 # a corner whose sndr row misses still gives its parameters

@@ -1,6 +1,6 @@
-powerdown: VDDA current of a running macro after enable falls, clock held
+powerdown: VDDA current after enable falls in each phase, clock held
 * ============================================================================
-* powerdown.sp  power-down current from a running macro
+* powerdown.sp  power-down current from each phase of a running macro
 * ============================================================================
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -20,15 +20,36 @@ VINN  inn_src 0 sin({vdd/2} {-amplitude} {ftone})
 RINP  inp_src INP 200
 RINN  inn_src INN 200
 
-* -- clock and enable --------------------------------------------------------------
-* enable rises at 100 ns and falls at 2.6 us; the clock stops low after its
-* falling edge at 2.7 us
+* -- enable windows -------------------------------------------------------------
+* Four wake-ups, 2.55 us apart so that each starts at the same point of the
+* clock. Enable falls 1037.5 ns after it rose, when RST has been released
+* for about four cycles, and each later window falls 25 ns further into the
+* cycle: phi1 and phi2 of one path, then phi1 and phi2 of the other.
+.param rise0 = 100n
+.param rise1 = 2650n
+.param rise2 = 5200n
+.param rise3 = 7750n
+.param fall0 = 1137.5n
+.param fall1 = 3712.5n
+.param fall2 = 6287.5n
+.param fall3 = 8862.5n
+* the clock stays still for 28 periods, so it restarts at the level it held
+.param hold  = 1400n
+VEN   en_src 0 pwl(0 0 {rise0} 0 {rise0 + 100p} {vddd} {fall0} {vddd} {fall0 + 100p} 0
++ {rise1} 0 {rise1 + 100p} {vddd} {fall1} {vddd} {fall1 + 100p} 0
++ {rise2} 0 {rise2 + 100p} {vddd} {fall2} {vddd} {fall2 + 100p} 0
++ {rise3} 0 {rise3 + 100p} {vddd} {fall3} {vddd} {fall3 + 100p} 0)
+REN   en_src EN 100
+
+* -- clock, held through each power-down ----------------------------------------------
+* The clock rises at 25 ns + k*50 ns, so phi1 (clock high) holds it high.
 VCLK  clk_run 0 pulse(0 {vddd} {period/2} 100p 100p {period/2 - 100p} {period})
-BCLK  clk_src 0 V = time < 2.71u ? v(clk_run) : 0
+BCLK  clk_src 0 V = (time > {fall0} && time < {fall0 + hold}) ? {vddd} :
++                   (time > {fall1} && time < {fall1 + hold}) ? 0 :
++                   (time > {fall2} && time < {fall2 + hold}) ? {vddd} :
++                   (time > {fall3}) ? 0 : v(clk_run)
 RCLK  clk_src clk_in 100
 XCLKB CLK clk_in vbench 0 sg13g2_buf_2
-VEN   en_src 0 pwl(0 0 100n 0 100.1n {vddd} 2.6u {vddd} 2.6001u 0)
-REN   en_src EN 100
 
 * -- sequencer -------------------------------------------------------------------
 .include benches/sequencer_cosim.inc
@@ -38,21 +59,56 @@ XDUT INP INN VREFP VREFN IREF CLK PD RST DITH DOUT VDDA VDDD 0 guarel
 CDOUT DOUT 0 20f
 CVALID VALID 0 20f
 
+* the window times, for the control section
+.csparam fall0 = {fall0}
+.csparam fall1 = {fall1}
+.csparam fall2 = {fall2}
+.csparam fall3 = {fall3}
+.csparam hold  = {hold}
+
 .control
 * as in the modulator bench, keep trtol at 7 beside the XSPICE bridges
 set xtrtol=7
-* reltol 1e-3 as in the modulator bench; at ff_hot it read 0.4508 uA, as 1e-4 did
-* 1 TOhm from every node to ground: with the dither, the run at tt once
-* stopped with a time step too small as the comparator decided, and ran
-* clean at every corner with it
+* reltol 1e-3 as in the modulator bench; 1 TOhm from every node to ground
+* keeps the comparator's decisions from stopping the run
 option reltol=1e-3 rshunt=1e12
-save v(CLK) v(EN) v(PD) v(VALID) i(VDDA) i(VDDD)
-tran 0.2n 4.0u 0 1n uic
-meas tran idda_run avg i(VDDA) from=2.0u to=2.5u
-meas tran idda avg i(VDDA) from=3.6u to=4.0u
-let idda_ua = -idda*1e6
+save v(EN) v(PD) i(VDDA) v(xdut.a1) v(xdut.a2) v(xdut.b1) v(xdut.b2)
+tran 0.2n 10.27u 0 1n uic
+
+meas tran idda_run avg i(VDDA) from=950n to=1130n
 let idda_run_ua = -idda_run*1e6
 echo "idda_run_ua = $&idda_run_ua"
-echo "idda_ua = $&idda_ua"
+
+* -- current of each window, named by the path phase that enable cut -----------------
+* A phase that no window cut prints nothing, so the worst figure is missing
+* and the run fails.
+let falls = vector(4)
+let falls[0] = fall0
+let falls[1] = fall1
+let falls[2] = fall2
+let falls[3] = fall3
+let idda_ua = 0
+let cut = 0
+foreach phase a1 a2 b1 b2
+  let window = 0
+  while window < 4
+    let before = falls[window] - 2n
+    let quiet_from = falls[window] + 1.0u
+    let quiet_to = falls[window] + hold
+    meas tran level find v(xdut.{$phase}) at=$&before
+    * the phases swing rail to rail on VDDD, at least 1.08 V
+    if level > 0.5
+      meas tran current avg i(VDDA) from=$&quiet_from to=$&quiet_to
+      let current_ua = -current*1e6
+      echo "idda_{$phase}_ua = $&current_ua"
+      let idda_ua = max(idda_ua, current_ua)
+      let cut = cut + 1
+    end
+    let window = window + 1
+  end
+end
+if cut = 4
+  echo "idda_ua = $&idda_ua"
+end
 .endc
 .end
