@@ -8,7 +8,12 @@ import math
 import numbers
 
 REQUIRED = ("k", "vfs", "gain_a", "gain_b", "cross", "gain_state_v", "swing_v", "offset_v", "noise_v", "source")
-OPTIONAL = ("gain_curve", "clip_v", "dither_fraction")
+OPTIONAL = ("gain_curve", "clip_v", "dither_fraction", "resonator2")
+
+# resonator 2 of the fourth-order mode, an object of its own in the file
+SECOND_REQUIRED = ("k", "dac_v", "gain_a", "gain_b", "cross", "gain_state_v", "swing_v", "offset_v", "noise_v",
+                   "source")
+SECOND_OPTIONAL = ("gain_curve", "clip_v", "dither_fraction")
 
 
 class ParameterError(ValueError):
@@ -18,6 +23,43 @@ class ParameterError(ValueError):
 def peak_state_v(k, vfs):
     """Nominal peak state k (VFS + |x|) at -6 dBFS, the scale of the dither."""
     return 1.5 * k * vfs
+
+
+def clip_of(clip_v, gain_curve):
+    """State limit in V: clip_v, else the end of the gain table, else none."""
+    if clip_v is not None:
+        return clip_v
+    if gain_curve is not None:
+        return gain_curve[-1][0]
+    return math.inf
+
+
+@dataclasses.dataclass(frozen=True)
+class Resonator:
+    """Resonator 2 of the fourth-order mode.
+
+    dac_v is its DAC level referred to its input, k1 VFS by design. Its
+    comparator decides in that mode, so offset_v and dither_fraction belong
+    to comparator 2, the dither scaled to peak_state_v(k, vfs) as for
+    resonator 1.
+    """
+    k:               float
+    dac_v:           float
+    gain_a:          float
+    gain_b:          float
+    cross:           float
+    gain_state_v:    float
+    swing_v:         float
+    offset_v:        float
+    noise_v:         float
+    source:          str
+    gain_curve:      tuple | None = None
+    clip_v:          float | None = None
+    dither_fraction: float = 0.0
+
+    @property
+    def clip(self):
+        return clip_of(self.clip_v, self.gain_curve)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -35,19 +77,19 @@ class Parameters:
     gain_curve:      tuple | None = None
     clip_v:          float | None = None
     dither_fraction: float = 0.0
+    resonator2:      Resonator | None = None
 
     @property
     def clip(self):
-        """State limit in V: clip_v, else the end of the gain table, else none."""
-        if self.clip_v is not None:
-            return self.clip_v
-        if self.gain_curve is not None:
-            return self.gain_curve[-1][0]
-        return math.inf
+        return clip_of(self.clip_v, self.gain_curve)
 
     @property
     def peak_state_v(self):
         return peak_state_v(self.k, self.vfs)
+
+    @property
+    def fourth_order(self):
+        return self.resonator2 is not None
 
 
 # -- checks ------------------------------------------------------------------
@@ -81,22 +123,20 @@ def _gain_curve(table, gain_state_v):
     return tuple(points)
 
 
-def from_mapping(values):
-    """Checked Parameters from a mapping of the parameter file's keys."""
-    if not isinstance(values, dict):
-        raise ParameterError("the parameter file must hold one JSON object")
-    missing = [name for name in REQUIRED if name not in values]
+def _keys(values, required, optional, prefix=""):
+    missing = [name for name in required if name not in values]
     if missing:
-        raise ParameterError(f"missing key {', '.join(missing)}")
-    unknown = sorted(set(values) - set(REQUIRED) - set(OPTIONAL))
+        raise ParameterError(f"missing key {', '.join(prefix + name for name in missing)}")
+    unknown = sorted(set(values) - set(required) - set(optional))
     if unknown:
-        raise ParameterError(f"unknown key {', '.join(unknown)}")
+        raise ParameterError(f"unknown key {', '.join(prefix + name for name in unknown)}")
     if not isinstance(values["source"], str) or not values["source"].strip():
-        raise ParameterError("source: must say where the values came from")
+        raise ParameterError(f"{prefix}source: must say where the values came from")
 
+
+def _leak_terms(values):
+    """Leak, clip and comparator terms that both resonators carry, checked alike."""
     fields = {
-        "k":            _number(values, "k", 0.0, low_open=True),
-        "vfs":          _number(values, "vfs", 0.0, low_open=True),
         "gain_a":       _number(values, "gain_a", 0.0, 1.5, low_open=True),
         "gain_b":       _number(values, "gain_b", 0.0, 1.5, low_open=True),
         "cross":        _number(values, "cross", -0.5, 0.5),
@@ -112,6 +152,36 @@ def from_mapping(values):
         fields["dither_fraction"] = _number(values, "dither_fraction", 0.0, 1.0)
     if values.get("gain_curve") is not None:
         fields["gain_curve"] = _gain_curve(values["gain_curve"], fields["gain_state_v"])
+    return fields
+
+
+def _resonator2(values):
+    prefix = "resonator2."
+    if not isinstance(values, dict):
+        raise ParameterError("resonator2: must be an object of the same keys as resonator 1 and dac_v")
+    _keys(values, SECOND_REQUIRED, SECOND_OPTIONAL, prefix)
+    try:
+        fields = _leak_terms(values)
+        fields["k"] = _number(values, "k", 0.0, low_open=True)
+        fields["dac_v"] = _number(values, "dac_v", 0.0, low_open=True)
+    except ParameterError as error:
+        raise ParameterError(f"{prefix}{error}") from None
+    return Resonator(**fields)
+
+
+def from_mapping(values):
+    """Checked Parameters from a mapping of the parameter file's keys."""
+    if not isinstance(values, dict):
+        raise ParameterError("the parameter file must hold one JSON object")
+    _keys(values, REQUIRED, OPTIONAL)
+
+    fields = {
+        "k":   _number(values, "k", 0.0, low_open=True),
+        "vfs": _number(values, "vfs", 0.0, low_open=True),
+        **_leak_terms(values),
+    }
+    if values.get("resonator2") is not None:
+        fields["resonator2"] = _resonator2(values["resonator2"])
     return Parameters(**fields)
 
 
