@@ -10,6 +10,7 @@ point and the noise estimate. The agreement bench adds the whole modulator.
 """
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -291,9 +292,53 @@ def report(values, names):
     print("\n".join(lines))
 
 
+# -- fourth-order cascade --------------------------------------------------------------
+
+CASCADE_NAMES = ["sndr_db", "sndr_median_db", "sndr_worst_bin", "dynamic_range_db", "dynamic_range_median_db",
+                 "dynamic_range_worst_bin", "peak_v1_mv", "peak_v2_mv", "swing_margin_mv", "overload_recovery_samples",
+                 "overload_sndr_delta_db", "overload_peak_v1_mv", "overload_peak_v2_mv", "railed_runs", "unstable",
+                 "k1", "k2", "dac2_mv", "noise1_input_uv", "noise1_uv", "noise2_uv", "dither2_mv", "ota_swing_mv",
+                 "cpu_s"]
+
+
+def cpu_seconds():
+    """User and system time of this process and of the ngspice runs it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def cascade_figures(params, folder):
+    """Figures of the cascade built from the second-order blocks, after its parameter file."""
+    from model import cascade
+    from model import parameters as model_parameters
+
+    path = os.path.join(folder, "parameters4.json")
+    with open(path, "w") as handle:
+        json.dump(dataclasses.asdict(cascade.planned(params)), handle, indent=1)
+    try:
+        planned = model_parameters.load(path)
+    except model_parameters.ParameterError as error:
+        raise BenchError(f"cascade parameters: {error}") from None
+    print(f"source: {planned.source}")
+
+    try:
+        found = cascade.all_figures(planned)
+    except ValueError as error:
+        raise BenchError(f"cascade: {error}") from None
+    second = planned.resonator2
+    found.update({"k1": planned.k, "k2": second.k, "dac2_mv": 1e3 * second.dac_v,
+                  "noise1_input_uv": 1e6 * planned.noise_v / planned.k, "noise1_uv": 1e6 * planned.noise_v,
+                  "noise2_uv": 1e6 * second.noise_v,
+                  "dither2_mv": 1e3 * second.dither_fraction * model_parameters.peak_state_v(second.k, planned.vfs),
+                  "ota_swing_mv": 1e3 * planned.swing_v, "cpu_s": cpu_seconds()})
+    report(found, CASCADE_NAMES)
+    if found["unstable"]:
+        raise BenchError(f"cascade: {found['railed_runs']} runs railed at -6 dBFS, the loop is unstable")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", "mismatch", "agreement"])
+    parser.add_argument("bench", choices=["model", "mismatch", "agreement", "model4"])
     options = parser.parse_args(argv)
 
     environment = os.environ
@@ -313,6 +358,10 @@ def main(argv=None):
             params = model_parameters.from_mapping(values)
         except model_parameters.ParameterError as error:
             raise BenchError(f"parameters: {error}") from None
+
+        if options.bench == "model4":
+            cascade_figures(params, folder)
+            return 0
 
         if options.bench == "agreement":
             transistor = transistor_tone(folder, environment)
