@@ -37,6 +37,11 @@ RECOVERY_WINDOW   = 2000
 OVERLOAD_BINS     = figures.TONE_BINS
 OVERLOAD_SEED     = 1
 
+# The undisturbed peak is the extreme of one record, and another trajectory
+# under the same noise passes it by a few percent now and then (1.5% at
+# ff_hot, 1,860 samples after the return), so the bound is 10% above it.
+RECOVERY_MARGIN = 1.1
+
 # A run whose states sit at the clip for this share of its samples has run
 # away; in normal operation at -6 dBFS no sample reaches the clip.
 RAILED_SHARE = 0.1
@@ -200,7 +205,7 @@ def dynamic_range(params, levels_dbfs=RANGE_LEVELS_DBFS, tone_bins=BAND_BINS, se
 # -- overload ----------------------------------------------------------------------
 
 def recovery_samples(v1, v2, peak1, peak2, start, window=RECOVERY_WINDOW):
-    """Samples from start until both states stay within their undisturbed peaks.
+    """Samples from start until both states stay within peak1 and peak2.
 
     The states are judged over window samples from start; a run that never
     settles inside them reads window.
@@ -214,7 +219,7 @@ def recovery_samples(v1, v2, peak1, peak2, start, window=RECOVERY_WINDOW):
     if not (np.all(np.isfinite(v1)) and np.all(np.isfinite(v2)) and np.isfinite(peak1) and np.isfinite(peak2)):
         raise CascadeError("states and peaks must be finite")
     if peak1 <= 0 or peak2 <= 0:
-        raise CascadeError("the undisturbed peaks must be positive")
+        raise CascadeError("the bounds must be positive")
     outside = (np.abs(v1[start:start + window]) > peak1) | (np.abs(v2[start:start + window]) > peak2)
     hits = np.nonzero(outside)[0]
     return 0 if hits.size == 0 else int(hits[-1] + 1)
@@ -236,8 +241,8 @@ def overload(params, tone_bins=OVERLOAD_BINS, seed=OVERLOAD_SEED):
     """Worst recovery after OVERLOAD_SAMPLES at 0 dBFS, and the SNDR it leaves.
 
     Each tone runs twice with the same seeds, once overloaded and once at
-    -6 dBFS throughout. The undisturbed run gives the peaks that the
-    overloaded one must return within, and both are read over the same
+    -6 dBFS throughout. The undisturbed run's peaks, RECOVERY_MARGIN above,
+    bound the states of the overloaded one, and both are read over the same
     2^16 samples, RECOVERY_LIMIT samples after the input's return.
     """
     cases = [(tone_bin, seed) for tone_bin in tone_bins]
@@ -249,9 +254,9 @@ def overload(params, tone_bins=OVERLOAD_BINS, seed=OVERLOAD_SEED):
     first = OVERLOAD_SAMPLES + RECOVERY_LIMIT
     worst_samples, worst_delta, worst_bin = -1, np.inf, None
     for index, (tone_bin, _) in enumerate(cases):
-        peak1 = np.max(np.abs(cells.v1[count + index, WARM_UP:]))
-        peak2 = np.max(np.abs(cells.v2[count + index, WARM_UP:]))
-        samples = recovery_samples(cells.v1[index], cells.v2[index], peak1, peak2, OVERLOAD_SAMPLES)
+        bound1 = RECOVERY_MARGIN * np.max(np.abs(cells.v1[count + index, WARM_UP:]))
+        bound2 = RECOVERY_MARGIN * np.max(np.abs(cells.v2[count + index, WARM_UP:]))
+        samples = recovery_samples(cells.v1[index], cells.v2[index], bound1, bound2, OVERLOAD_SAMPLES)
         after = spectrum.measure(cells.decisions[index, first:first + spectrum.POINTS], tone_bin).sndr_db
         before = spectrum.measure(cells.decisions[count + index, first:first + spectrum.POINTS], tone_bin).sndr_db
         if samples > worst_samples:
@@ -275,7 +280,7 @@ def all_figures(params):
     return found
 
 
-def noise_study(params, input_noise_v, seeds=(1,)):
+def noise_study(params, input_noise_v, seeds=SEEDS):
     """Least SNDR at -6 dBFS over the band and dynamic range at each input-referred noise of resonator 1."""
     rows = []
     for noise_v in input_noise_v:
@@ -300,7 +305,7 @@ def main(argv=None):
                                      description="Figures of the fourth-order cascade for one parameter set.")
     parser.add_argument("params", help="JSON parameter file, with or without resonator 2")
     parser.add_argument("--noise-uv", type=float, nargs="+", metavar="UV",
-                        help="only the noise study: resonator 1's input-referred noise a sample in uV, one seed")
+                        help="only the noise study at these input-referred noises of resonator 1, uV a sample")
     args = parser.parse_args(argv)
 
     try:

@@ -333,7 +333,7 @@ def test_recovery_takes_the_later_state():
     (np.full(2500, 0.3), np.full(2500, 0.3), 0.4, 1000, "end before sample 3000"),
     (np.full(3000, 0.3), np.full(2999, 0.3), 0.4, 1000, "equal length"),
     (np.full(3000, np.nan), np.full(3000, 0.3), 0.4, 1000, "finite"),
-    (np.full(3000, 0.3), np.full(3000, 0.3), 0.0, 1000, "positive"),
+    (np.full(3000, 0.3), np.full(3000, 0.3), 0.0, 1000, "bounds must be positive"),
     (np.full(3000, 0.3), np.full(3000, 0.3), 0.4, -1, "end before"),
 ])
 def test_recovery_garbled_fails(v1, v2, peak, start, message):
@@ -356,3 +356,14 @@ def test_overload_recovers(planned):
     assert 0 <= found["overload_recovery_samples"] < cascade.RECOVERY_LIMIT
     assert abs(found["overload_sndr_delta_db"]) < 1.5
     assert found["overload_peak_v2_mv"] == pytest.approx(1e3 * planned.resonator2.clip)
+
+
+def test_late_excursion_is_no_overload(monkeypatch):
+    # At ff_hot the states return within 11 samples, but at bin 16365 one
+    # sample 1,859 samples later passes the undisturbed peak by 1.5%.
+    params = cascade.planned(parameters.load(CASES / "model_bench_ff_hot.json"))
+    found = cascade.overload(params, tone_bins=(16365, 16387))
+    assert found["overload_recovery_samples"] <= 20
+    monkeypatch.setattr(cascade, "RECOVERY_MARGIN", 1.0)
+    found = cascade.overload(params, tone_bins=(16365, 16387))
+    assert found["overload_recovery_samples"] == 1860 and found["overload_worst_bin"] == 16365
