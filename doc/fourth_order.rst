@@ -1,0 +1,227 @@
+.. ============================================================================
+.. fourth_order.rst  fourth-order cascade, figures of the model
+.. ============================================================================
+
+Fourth-order mode
+=================
+
+1. Design
+---------
+
+The fourth-order mode places a second resonator after the first, so that each
+path becomes a second-order modulator with NTF(z) = (1 + z^-2)^2 and the
+notch stays at exactly fs/4. Resonator 2 integrates in phi2 on the state that
+resonator 1 holds at the end of phi1 of the same sample, and comparator 2
+reads resonator 2. The loop is written in the cell's own signs: V = OUTP -
+OUTN of a resonator, d = +1 when the deciding comparator sees its INP above
+INN, and each cell adds its input and its DAC with the same sign.
+
+::
+
+    V1_p[n] = -(1 - e1) V1_p[n-2] + k1 (x[n-1]  + VFS d[n-2])
+    V2_p[n] = -(1 - e2) V2_p[n-2] + k2 (V1_p[n] + k1 VFS d[n-2])
+    d[n]    = sign(V2_p[n] + offset + dither)
+
+OUTP1 drives resonator 2's INP straight, and both DACs keep the polarity of
+the second-order mode. The loop gains and resonator 2's DAC are given in the
+following table. The capacitors are those of a copy of today's cell (Ci of 2
+units of 50 fF) at the planned gains. Section 4 sizes resonator 1 again for
+its noise.
+
+==========================  ===========  =========================================
+Quantity                    Value        Capacitors
+==========================  ===========  =========================================
+k1 (Ci1/CF1)                0.3          Ci1 100 fF, CF1 and each storage 333 fF
+k2 (Ci2/CF2)                0.5          Ci2 100 fF, CF2 and each storage 200 fF
+Resonator 2's DAC weight    k1 VFS       DAC capacitor k1 Ci2, 30 fF (0.18 V)
+==========================  ===========  =========================================
+
+Inverting resonator 1's DAC, or crossing the link alone, puts poles at
+``|z| = 1.41`` and the loop runs away. The model reports such a loop as unstable
+(section 2), and the sign must still be checked on transistors, because a
+model written from the same equations as the circuit cannot catch a wiring
+error in the circuit.
+
+2. Model
+--------
+
+``model/loop.py`` computes one or two resonators from these equations, the
+second-order mode being the case without resonator 2. It gives exactly the
+bits of the former second-order model for the same parameters, inputs and
+seeds. Each resonator carries its own leak (path gains and the gain curve of
+its OTA against the state), carried share, state noise and clip at its OTA
+swing, and the deciding comparator adds its offset and dither. Resonator 2's
+terms are a nested object ``resonator2`` in the parameter file, holding the
+keys of resonator 1 without ``vfs`` and with ``dac_v``, its DAC level referred
+to its input.
+
+The command bench ``model4`` (``python3 scripts/model_bench.py model4``) runs
+the model's block benches at the corner (round trip of both paths, OTA
+transfer, comparator trip points, noise), then builds the cascade from them.
+No block of resonator 2 exists yet, so resonator 2 is taken as a copy of
+resonator 1's blocks, and the figures of this note come from the model with
+that copy. The cascade is built as follows.
+
+========================  ==============================================================
+Term                      Taken as
+========================  ==============================================================
+k1, k2                    0.3 and 0.5, in place of the measured k of today's cell
+Leak, carried share       both resonators as measured on today's cell
+Gain curve, clip          both resonators as measured on today's OTA
+State noise               the measured noise referred to the input (noise_v / k), times k1 and k2
+Comparator 2              offset and dither in volts as measured on comparator 1
+Resonator 2's DAC         k1 VFS
+========================  ==============================================================
+
+The bench prints the least SNDR at -6 dBFS over every odd bin of the band
+(bins 16129 to 16639, 256 tones, 3 seeds, 2^16 samples after 512, Hann
+window, whole lobes, image and harmonics counted as distortion, the method of
+``model/spectrum.py``). The dynamic range is measured on every odd bin with
+one seed on a grid from -84 to -48 dBFS in 4 dB steps. Each tone's 0 dB level
+is interpolated linearly in dB between the highest grid level that reads at
+most 0 dB and the level above it, and the least range over the tones is
+printed. The peak states of both resonators are taken over those runs, and
+the swing margin is the smaller of the two OTA swings less their peaks. A run
+whose states sit at the clip for more than 10% of its samples counts as
+railed, and any railed run at -6 dBFS makes the bench print ``unstable = 1``
+and fail.
+
+Overload is run on the 20 tones of the second-order row, one seed each. The
+input is held at 0 dBFS for 1,000 samples from reset and then at -6 dBFS. The
+recovery is the number of samples after the input's return until both states
+stay within 10% above the peaks of the same tone and seed run at -6 dBFS
+throughout, judged over 2,000 samples. Both runs are then read over the same
+2^16 samples, 500 samples after the return. Without the 10%, a single
+excursion 1.5% over the undisturbed peak, 1,860 samples after the return at
+ff_hot, was read as the recovery.
+
+3. Results
+----------
+
+The bench was run at each corner with ``signoff sim signoff/guarel.toml model4
+--corner C -j 2 --out build/final/sim-model4-C``, which gave the figures
+below. Each row names the corner C. The margin is the least of the two
+resonators, and the CPU time is that of the whole bench (block benches and
+model) as it prints it.
+
+=======  =====  ======  =====  ======  ======  =====  ======  ========  ======  ======  ====
+Corner   SNDR   Median  DR     V1      V2      Swing  Margin  Recovery  Change  Noise   CPU
+         dB     dB      dB     mV      mV      mV     mV      samples   dB      uV      s
+=======  =====  ======  =====  ======  ======  =====  ======  ========  ======  ======  ====
+tt       59.91  60.68   65.98  437.9   432.0   708.8  271.0   11        -0.39   1460    182
+ss_cold  59.16  59.99   65.27  467.1   457.9   624.7  157.5   9         -0.41   1586    204
+ss_hot   59.20  59.99   65.11  430.3   423.5   545.8  115.6   9         -0.29   1605    194
+ff_hot   58.96  59.77   64.92  448.2   447.3   799.6  351.4   11        -0.35   1633    177
+ff_cold  60.70  61.45   66.80  441.2   445.1   869.7  424.5   12        -0.52   1307    207
+=======  =====  ======  =====  ======  ======  =====  ======  ========  ======  ======  ====
+
+Noise is resonator 1's input-referred noise a sample, and change is the least,
+over the 20 tones, of the SNDR after overload less the undisturbed SNDR. The
+mode's own limits are 62 dB of least SNDR, 66 dB of dynamic range, a swing
+margin of at least 0 and a recovery within 500 samples. With today's noise the
+cascade misses the SNDR limit at every corner (58.96 dB at ff_hot) and the
+dynamic range at every corner but ff_cold (64.92 dB at ff_hot). Swing and
+overload are met at every corner. Each bench took about 3 to 3.5 minutes of
+wall time.
+
+4. Noise of resonator 1
+-----------------------
+
+The mode is limited by the thermal noise of resonator 1. Quantisation noise
+alone gives about 69 dB, and resonator 2's noise is shaped by resonator 1's
+gain. The model was run at tt with resonator 1's input-referred noise set to
+each value below, everything else as in section 3, by ``python3 -m
+model.cascade tests/cases/model_bench_tt.json --noise-uv 850 1000 1070 1200
+1460``. The input file holds the parameters of ``signoff sim
+signoff/guarel.toml model --corner tt``. The least SNDR uses 3 seeds, the
+dynamic range one seed, as in the bench.
+
+=============  ===========  ======  ============
+Noise, uV      Least SNDR   Median  Dyn. range
+=============  ===========  ======  ============
+850            63.30 dB     64.31   69.77 dB
+1000           62.41 dB     63.33   68.61 dB
+1070           62.04 dB     62.91   68.35 dB
+1200           61.30 dB     62.11   67.32 dB
+1460           59.96 dB     60.69   65.98 dB
+=============  ===========  ======  ============
+
+A least SNDR of 62 dB therefore needs at most 1.08 mV a sample at the input
+of resonator 1 at tt. The same study on the ff_hot parameters (``python3 -m
+model.cascade tests/cases/model_bench_ff_hot.json --noise-uv 1000 1070
+1100``, the parameters of the ``model4`` run at ff_hot) gave 62.30, 61.86 and
+61.66 dB, so ff_hot needs at most 1.05 mV, with 68.1 to 68.7 dB of dynamic
+range. Resonator 1 is therefore sized for 1.05 mV at ff_hot, which is also
+its noisiest corner. The goal of 0.85 mV leaves about 1.3 dB of margin.
+
+The noise bench splits today's state noise into the OTA and switch noise of
+phi1, frozen on the state, and the kT/C noise sampled onto Ci and onto the
+DAC capacitor in phi2. Referred to the input, the parts are as follows.
+
+=======  =========  ======  ======  ======
+Corner   OTA, phi1  Ci      DAC     Total
+=======  =========  ======  ======  ======
+tt       1392 uV    312 uV  311 uV  1460 uV
+ff_hot   1556 uV    345 uV  354 uV  1633 uV
+=======  =========  ======  ======  ======
+
+The OTA dominates, so the levers are taken in this order:
+
+1. The DAC charge through Ci1 itself. Ci1 samples the input and the
+   reference in one capacitor, which drops the DAC capacitor's kT/C term and
+   its load on the summing node. At ff_hot this alone gives 1594 uV.
+2. A quieter OTA1, with less sink gm against the input pair's. With 30% less
+   OTA noise power, the figure of the design review (finding F5), ff_hot
+   gives 1347 uV.
+3. A larger resonator 1. Scaling Ci1, CF1, the storage pairs and the OTA's
+   load by m divides every noise power by m and, at a fixed gm, multiplies
+   the settling time constant by m, so gm must grow by m as well.
+
+With both first levers, 1.05 mV needs m = 1.65 at ff_hot (1.26 at tt, which
+does not set the size), and the 0.85 mV goal needs m = 2.51. The gain of
+feedback factor from dropping the DAC capacitor is not counted, which leaves
+some margin in these figures. They are hand estimates from the noise bench's
+parts, not a simulation of a resized resonator, and they assume that the
+input-referred noise of the cell at k1 = 0.3 equals that of today's cell at
+k = 0.4.
+
+5. Cost in OTA1 current
+-----------------------
+
+The input pair of today's OTA runs near weak inversion, so gm follows the
+current, and scaling every branch of the OTA by m keeps its current
+densities, its swing and its slew rate against the larger load. Today's OTA
+draws 397 uA at tt (``ota_dc`` inside the bench, 0.48 mW at 1.2 V). For
+1.05 mV, m = 1.65 gives about 655 uA and 0.79 mW at tt, over the 0.60 mW that
+the mode's power budget gives OTA1. Within the 1.3 mW row, with bias 0.10,
+VDDD 0.10 and comparators 0.05 mW, OTA2 would then have about 0.26 mW instead
+of 0.45 mW. Resonator 2 can be smaller than resonator 1 because its noise is
+shaped, so that split is possible, but it must still settle in phi2. The
+0.85 mV goal (m = 2.51, about 1.2 mW for OTA1) does not fit the row.
+
+6. Overload
+-----------
+
+With both states clipped at the OTA swing, 1,000 samples at 0 dBFS drove V2
+to the clip at every corner and V1 to about 0.54 V. After the input returned
+to -6 dBFS both states were back within 10% of their undisturbed peaks within
+9 to 12 samples at every corner, against the limit of 500. The SNDR read 500
+samples after the return was at most 0.52 dB below the undisturbed one. That
+is within the spread of two seeds of the same tone at tt (-0.66 to +0.76 dB
+over the 20 tones). The model therefore needs no reset after overload. Should
+the transistor burst show otherwise, the reset must be detected on the state
+magnitude (about 0.5 V), since runs of equal decisions are longer at -6 dBFS
+than in overload. The OTA's own recovery from saturation, and its CMFB's, are
+outside this model.
+
+7. Limits of these figures
+--------------------------
+
+Every figure here comes from the behavioural model. Resonator 2 is a copy of
+resonator 1's blocks, measured on today's cell at k = 0.4 and moved to the
+planned gains. Its OTA load, its own leak and noise, comparator 2, the
+capacitive load of resonator 2's input on OTA1 and the mode's timing were
+not simulated. The noise is an estimate from ``.noise``, because ngspice has
+no periodic noise analysis, and offsets are untrimmed. The model starts every
+run with the decision d = +1, as the former model did, while RST leaves the
+DAC register low. The difference lasts two samples.
