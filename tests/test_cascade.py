@@ -341,13 +341,13 @@ def test_recovery_garbled_fails(v1, v2, peak, start, message):
         cascade.recovery_samples(v1, v2, peak, peak, start)
 
 
-def test_overload_input():
-    x = cascade.overload_inputs(loop_params := parameters.load(BENCH_TT), [(16639, 1)], after=3000)[0]
+def test_overload_input(bench_tt):
+    x = cascade.overload_inputs(bench_tt, [(16639, 1)], after=3000)[0]
     assert x.size == 4000
     assert np.max(np.abs(x[:1000])) == pytest.approx(0.6, rel=1e-3)
     assert np.max(np.abs(x[1000:])) == pytest.approx(0.3, rel=1e-3)
     # the phase runs on across the step, as the row's tone
-    row = figures.tone_inputs(loop_params, [(16639, 1)], warm_up=0)[0]
+    row = figures.tone_inputs(bench_tt, [(16639, 1)], warm_up=0)[0]
     assert np.allclose(x[1000:1100], row[1000:1100])
 
 
@@ -367,3 +367,15 @@ def test_late_excursion_is_no_overload(monkeypatch):
     monkeypatch.setattr(cascade, "RECOVERY_MARGIN", 1.0)
     found = cascade.overload(params, tone_bins=(16365, 16387))
     assert found["overload_recovery_samples"] == 1860 and found["overload_worst_bin"] == 16365
+
+
+def test_command_fails_on_a_garbled_file(tmp_path, planned, capsys):
+    assert cascade.main([str(tmp_path / "absent.json")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    values = cascade_values(planned)
+    del values["resonator2"]["k"]
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps(values))
+    assert cascade.main([str(path), "--noise-uv", "1000"]) == 1
+    captured = capsys.readouterr()
+    assert "missing key resonator2.k" in captured.err and captured.out == ""
