@@ -9,19 +9,19 @@ import sys
 import numpy as np
 
 from model import loop, parameters, spectrum
-from scripts.modulator_post import tone_error_db
 
 # -- runs of the row's figure ------------------------------------------------
-# Odd bins, so each tone is coprime with the record. Among them the edge
-# bins 16129 and 16639, the four odd bins within 1 kHz of 5 MHz, and 16449
-# (5.0201 MHz), whose third harmonic folds into the band.
-TONE_BINS = (16129, 16161, 16203, 16249, 16289, 16321, 16349, 16365, 16381, 16383,
-             16385, 16387, 16405, 16421, 16449, 16481, 16519, 16559, 16601, 16639)
+# Every odd bin of the band, so each tone is coprime with the record
+TONE_BINS = tuple(range(spectrum.BAND_FIRST + 1, spectrum.BAND_LAST, 2))
 TONE_SEEDS = (1, 2, 3)
+MISMATCH_SEEDS = (1,)
 CENTRE_BIN = 16384
 CENTRE_SEEDS = (1, 2, 3, 4)
 AMPLITUDE_FS = 0.5
 WARM_UP = 512
+
+# Most runs simulated together, about 6 MB each
+BATCH = 256
 
 # -- agreement case, the modulator bench's own tone ----------------------------
 AGREEMENT_BIN = 65
@@ -60,20 +60,32 @@ def tone_inputs(params, cases, amplitude_fs=AMPLITUDE_FS, warm_up=WARM_UP, point
 
 
 def run_cases(params, cases, amplitude_fs=AMPLITUDE_FS, **overrides):
-    """One Result a (tone_bin, seed) case, all cases in one simulation."""
-    inputs = tone_inputs(params, cases, amplitude_fs)
-    seeds = [run_seed(tone_bin, seed, 0) for tone_bin, seed in cases]
-    run = loop.simulate(params, inputs, seeds, **overrides)
+    """One Result a (tone_bin, seed) case, simulated in equal batches of at most BATCH cases.
+
+    amplitude_fs and the overrides of loop.simulate take one value for all
+    cases or one a case.
+    """
+    count = len(cases)
+    amplitudes = np.broadcast_to(np.asarray(amplitude_fs, dtype=float), (count,))
+    columns = {name: np.broadcast_to(np.asarray(value, dtype=float), (count,))
+               for name, value in overrides.items()}
+    size = -(-count // -(-count // BATCH))
     results = []
-    for index, (tone_bin, seed) in enumerate(cases):
-        reading = spectrum.measure(run.bits[index, WARM_UP:], tone_bin)
-        results.append(Result(tone_bin, seed, reading.sndr_db, reading.tone_dbfs, reading.image_dbfs,
-                              float(np.max(np.abs(run.state[index])))))
+    for start in range(0, count, size):
+        chunk = slice(start, min(start + size, count))
+        batch = cases[chunk]
+        inputs = tone_inputs(params, batch, amplitudes[chunk])
+        seeds = [run_seed(tone_bin, seed, 0) for tone_bin, seed in batch]
+        run = loop.simulate(params, inputs, seeds, **{name: value[chunk] for name, value in columns.items()})
+        for index, (tone_bin, seed) in enumerate(batch):
+            reading = spectrum.measure(run.bits[index, WARM_UP:], tone_bin)
+            results.append(Result(tone_bin, seed, reading.sndr_db, reading.tone_dbfs, reading.image_dbfs,
+                                  float(np.max(np.abs(run.state[index])))))
     return results
 
 
-def row_cases():
-    return [(tone_bin, seed) for tone_bin in TONE_BINS for seed in TONE_SEEDS]
+def row_cases(seeds=TONE_SEEDS):
+    return [(tone_bin, seed) for tone_bin in TONE_BINS for seed in seeds]
 
 
 def centre_cases():
@@ -83,11 +95,18 @@ def centre_cases():
 # -- figures -----------------------------------------------------------------
 
 def worst(tone_results, centre_results, swing_v):
-    """Printed figures of a parameter set from its row runs and 5 MHz runs."""
+    """Printed figures of a parameter set from its row runs and 5 MHz runs.
+
+    The path image is the loudest over the row runs whose image lobe stands
+    clear of the tone's.
+    """
     if not tone_results or not centre_results:
         raise ValueError("no runs to judge")
+    readings = [result.sndr_db for result in tone_results + centre_results]
+    if not np.all(np.isfinite(readings)):
+        raise ValueError("a run gave no finite SNDR")
     least = min(tone_results, key=lambda result: result.sndr_db)
-    images = [result for result in tone_results + centre_results if np.isfinite(result.image_dbfs)]
+    images = [result for result in tone_results if np.isfinite(result.image_dbfs)]
     if not images:
         raise ValueError("no run reads the path image")
     loudest = max(images, key=lambda result: result.image_dbfs)
@@ -105,15 +124,15 @@ def worst(tone_results, centre_results, swing_v):
     }
 
 
-def figures(params, **overrides):
-    tones, centre = row_cases(), centre_cases()
+def figures(params, seeds=TONE_SEEDS, **overrides):
+    tones, centre = row_cases(seeds), centre_cases()
     results = run_cases(params, tones + centre, **overrides)
     return worst(results[:len(tones)], results[len(tones):], params.swing_v)
 
 
-def dither_study(params, fractions=DITHER_FRACTIONS):
+def dither_study(params, fractions=DITHER_FRACTIONS, seeds=TONE_SEEDS):
     """Least and median SNDR and the peak state at each dither fraction, on the row's runs."""
-    cases = row_cases()
+    cases = row_cases(seeds)
     every = cases * len(fractions)
     shares = np.repeat(fractions, len(cases))
     results = run_cases(params, every, dither_fraction=shares)
@@ -141,11 +160,7 @@ def agreement_tone_error_db(params, settle_samples, *, seed=1, phase=0.0, amplit
     n = np.arange(settle_samples + AGREEMENT_POINTS)
     inputs = amplitude_fs * params.vfs * np.sin(2.0 * np.pi * AGREEMENT_BIN * n / AGREEMENT_POINTS + phase)
     bits = loop.simulate(params, inputs[None, :], [[seed, AGREEMENT_BIN, 0]]).bits[0, settle_samples:]
-
-    # The bench's own tone figure, fed the bits as a wave read at its own points
-    times = np.arange(AGREEMENT_POINTS, dtype=float)
-    waves = {"time": times, "dout": bits}
-    return tone_error_db(waves, -1.0, times, 0.0, amplitude_fs, AGREEMENT_BIN, AGREEMENT_POINTS)
+    return spectrum.tone_error_db(bits, amplitude_fs, AGREEMENT_BIN)
 
 
 # -- command line ------------------------------------------------------------

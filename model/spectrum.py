@@ -5,10 +5,13 @@
 
 import argparse
 import dataclasses
+import math
 import numbers
 import sys
 
 import numpy as np
+import scipy.fft
+import scipy.signal
 
 FS         = 20e6
 POINTS     = 2 ** 16
@@ -31,12 +34,8 @@ class Reading:
     image_bin:  int
 
 
-def hann():
-    """Periodic Hann window, so a coherent tone fills exactly three bins."""
-    return 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(POINTS) / POINTS)
-
-
-WINDOW = hann()
+# Periodic Hann window, so a coherent tone fills exactly three bins
+WINDOW = scipy.signal.windows.hann(POINTS, sym=False)
 WINDOW_POWER = POINTS * np.sum(WINDOW ** 2)
 
 
@@ -70,7 +69,7 @@ def check(samples, tone_bin):
 
 def power_spectrum(samples):
     """|DFT|^2 of the Hann-windowed samples, bins 0 to POINTS/2."""
-    return np.abs(np.fft.rfft(samples * WINDOW)) ** 2
+    return np.abs(scipy.fft.rfft(samples * WINDOW)) ** 2
 
 
 def amplitude_dbfs(lobe_power):
@@ -101,9 +100,37 @@ def measure(samples, tone_bin):
                    tone_bin=int(tone_bin), image_bin=int(mirror))
 
 
+def tone_error_db(bits, amplitude, tone_bin):
+    """Level of a coherent tone in a short record of bits, in dB against amplitude.
+
+    The record holds a whole number of tone cycles and takes no window, so
+    the tone is bin tone_bin of its DFT alone.
+    """
+    if isinstance(tone_bin, bool) or not isinstance(tone_bin, numbers.Integral):
+        raise SpectrumError(f"tone bin {tone_bin!r} is not an integer")
+    try:
+        bits = np.asarray(bits, dtype=float)
+    except (TypeError, ValueError):
+        raise SpectrumError("the bits are not numbers") from None
+    if bits.ndim != 1:
+        raise SpectrumError(f"expected one row of bits, got shape {bits.shape}")
+    if not 0 < tone_bin < bits.size / 2:
+        raise SpectrumError(f"tone bin {tone_bin} is not between 0 and half of {bits.size} points")
+    if not np.all(np.isfinite(bits)):
+        raise SpectrumError("the bits are not all finite")
+    if isinstance(amplitude, bool) or not isinstance(amplitude, numbers.Real) \
+            or not (math.isfinite(amplitude) and amplitude > 0):
+        raise SpectrumError(f"amplitude {amplitude!r} is not a positive number")
+    measured = 2.0 * np.abs(scipy.fft.fft(bits)[tone_bin]) / bits.size
+
+    # A silent bitstream must still give a figure, so that it fails its row.
+    measured = max(measured, np.finfo(float).tiny)
+    return 20.0 * np.log10(measured / amplitude)
+
+
 def level_dbfs(samples):
     """Level of every bin, 0 to POINTS/2, in dBFS of a coherent sine's peak bin."""
-    peak = np.abs(np.fft.rfft(samples * WINDOW)) * 2.0 / np.sum(WINDOW)
+    peak = np.abs(scipy.fft.rfft(samples * WINDOW)) * 2.0 / np.sum(WINDOW)
     return 20.0 * np.log10(np.maximum(peak, TINY))
 
 

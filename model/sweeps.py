@@ -16,7 +16,7 @@ from model import figures, loop, parameters, spectrum
 LEVELS_DBFS = np.arange(-70, 1, 2)
 SWEEP_SEEDS = (1, 2, 3)
 SPECTRUM_BIN = 16639
-FREQUENCY_BINS = tuple(range(spectrum.BAND_FIRST + 1, spectrum.BAND_LAST, 16)) + (16639,)
+FREQUENCY_BINS = figures.TONE_BINS
 GAIN_DIFFERENCES = np.linspace(0.0, 0.01, 21)
 
 

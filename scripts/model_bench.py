@@ -322,12 +322,9 @@ def main(argv=None):
                                                                 "model_tone_error_db", "tone_delta_db"])
             return 0
 
-        result = model_figures.figures(params)
-        # The loop's own spur at the mirror of a few tones reaches -55 dBFS
-        # with matched paths, so the path image is the median over the runs
-        # and the loudest is printed apart.
-        result["image_loudest_dbfs"] = result["image_dbfs"]
-        result["image_dbfs"] = result["image_median_dbfs"]
+        # One seed a tone in a mismatch sample keeps the sample short
+        seeds = model_figures.MISMATCH_SEEDS if options.bench == "mismatch" else model_figures.TONE_SEEDS
+        result = model_figures.figures(params, seeds)
         result["path_gain_pct"] = 100 * abs(values["gain_a"] - values["gain_b"]) / (
             0.5 * (abs(values["gain_a"]) + abs(values["gain_b"])))
         result.update({"gain_a": values["gain_a"], "gain_b": values["gain_b"],
@@ -336,8 +333,9 @@ def main(argv=None):
                        "dither_mv": 1e3 * params.dither_fraction * params.peak_state_v,
                        "ota_swing_mv": 1e3 * values["swing_v"]})
         report(result, ["sndr_db", "sndr_median_db", "sndr_worst_bin", "sndr_5mhz_db", "image_dbfs",
-                        "image_loudest_dbfs", "peak_state_mv", "swing_margin_mv", "path_gain_pct",
-                        "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "dither_mv", "noise_uv", "ota_swing_mv"])
+                        "image_worst_bin", "image_median_dbfs", "peak_state_mv", "swing_margin_mv",
+                        "path_gain_pct", "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "dither_mv",
+                        "noise_uv", "ota_swing_mv"])
     except BenchError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1

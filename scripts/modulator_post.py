@@ -9,6 +9,11 @@ import sys
 
 import numpy as np
 
+# the model package is imported from the project's root
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import spectrum  # noqa: E402
+
 REQUIRED_COLUMNS = ("time", "clk", "en", "valid", "dout", "power")
 SETTLE_PREFIX = "s_"
 QUIET_BEFORE_EDGE = 3e-9
@@ -110,11 +115,10 @@ def tone_error_db(waves, valid_time, falling_edges, threshold, amplitude, tone_b
     if sample_times.size < points:
         raise WavesError(f"only {sample_times.size} of {points} clock samples follow valid")
     bits = np.where(np.interp(sample_times, waves["time"], waves["dout"]) > threshold, 1.0, -1.0)
-    measured = 2.0 * np.abs(np.fft.fft(bits)[tone_bin]) / points
-
-    # A silent bitstream must still print a figure, so that it fails its row.
-    measured = max(measured, np.finfo(float).tiny)
-    return 20.0 * np.log10(measured / amplitude)
+    try:
+        return spectrum.tone_error_db(bits, amplitude, tone_bin)
+    except spectrum.SpectrumError as error:
+        raise WavesError(f"tone: {error}") from None
 
 
 def settle_error_mv(waves, rising_edges, first):

@@ -257,12 +257,76 @@ def test_worst_in_either_order():
 
 
 def test_row_runs():
+    # every odd bin from 4.921875 to 5.078125 MHz, three seeds each
     cases = figures.row_cases()
-    assert len(cases) == 60 and len(set(cases)) == 60
-    tones = {tone_bin for tone_bin, _ in cases}
-    assert all(tone_bin % 2 for tone_bin in tones)
-    assert {16639, 16381, 16383, 16385, 16387} <= tones
-    assert min(tones) < 16384 - 100 and max(tones) == 16639
+    assert len(cases) == 768 and len(set(cases)) == 768
+    assert sorted({tone_bin for tone_bin, _ in cases}) == list(range(16129, 16640, 2))
+    assert {seed for _, seed in cases} == {1, 2, 3}
+    assert figures.CENTRE_BIN not in {tone_bin for tone_bin, _ in cases}
+    single = figures.row_cases(figures.MISMATCH_SEEDS)
+    assert len(single) == 256 and len({tone_bin for tone_bin, _ in single}) == 256
+
+
+def band_results(least_bin, least_db, loud_bin, loud_dbfs):
+    """One run a tone of the band, 48 dB and -70 dBFS but for the two given tones."""
+    results = []
+    for tone_bin in figures.TONE_BINS:
+        sndr = least_db if tone_bin == least_bin else 48.0 + (tone_bin % 7) / 10
+        image = loud_dbfs if tone_bin == loud_bin else -70.0 - (tone_bin % 5)
+        if abs(tone_bin - figures.CENTRE_BIN) <= 3:
+            image = np.nan
+        results.append(Result(tone_bin, 1, sndr, -6.0, image, 0.37))
+    return results
+
+
+@pytest.mark.parametrize("least_bin, loud_bin", [(16135, 16633), (16633, 16135), (16639, 16129)])
+def test_least_and_loudest_over_the_band(least_bin, loud_bin):
+    centre = [Result(16384, 1, 51.0, -6.0, np.nan, 0.36), Result(16384, 2, 39.0, -6.0, np.nan, 0.36)]
+    tones = band_results(least_bin, 45.07, loud_bin, -52.81)
+    for order in (1, -1):
+        found = figures.worst(tones[::order], centre[::order], 0.5458)
+        assert found["sndr_db"] == 45.07 and found["sndr_worst_bin"] == least_bin
+        assert found["image_dbfs"] == -52.81 and found["image_worst_bin"] == loud_bin
+        assert found["sndr_5mhz_db"] == 39.0
+        assert found["image_median_dbfs"] == pytest.approx(-72.0)
+
+
+def test_loud_image_of_a_centre_run_is_not_the_row_image():
+    tones = band_results(16135, 45.07, 16633, -52.81)
+    centre = [Result(16384, 1, 51.0, -6.0, -40.0, 0.36)]
+    assert figures.worst(tones, centre, 0.5458)["image_dbfs"] == -52.81
+
+
+def test_run_without_a_figure_fails():
+    tones = band_results(16135, 45.07, 16633, -52.81)
+    centre = [Result(16384, 1, 51.0, -6.0, np.nan, 0.36)]
+    broken = tones[:10] + [dataclasses.replace(tones[10], sndr_db=np.nan)] + tones[11:]
+    with pytest.raises(ValueError, match="no finite SNDR"):
+        figures.worst(broken, centre, 0.5458)
+    with pytest.raises(ValueError, match="no finite SNDR"):
+        figures.worst(tones, [dataclasses.replace(centre[0], sndr_db=np.nan)], 0.5458)
+
+
+def test_ideal_loop_over_the_band(ideal):
+    # The ideal equations are tonal: least 43.23 dB at 4.924 MHz, 18 tones under 46 dB.
+    plain = dataclasses.replace(ideal, dither_fraction=0.0)
+    results = figures.run_cases(plain, figures.row_cases())
+    least = min(results, key=lambda result: result.sndr_db)
+    assert least.sndr_db == pytest.approx(43.23, abs=0.01)
+    assert least.tone_bin == 16135
+    by_tone = {}
+    for result in results:
+        by_tone[result.tone_bin] = min(by_tone.get(result.tone_bin, np.inf), result.sndr_db)
+    assert sum(value < 46.0 for value in by_tone.values()) == 18
+
+
+def test_batches_give_the_runs_of_one_pass(typical, monkeypatch):
+    cases = [(16135, 1), (16301, 2), (16385, 1), (16639, 3), (16129, 2)]
+    fractions = [0.0, 0.05, 0.1, 0.0, 0.02]
+    together = figures.run_cases(typical, cases, dither_fraction=fractions)
+    monkeypatch.setattr(figures, "BATCH", 2)
+    assert figures.run_cases(typical, cases, dither_fraction=fractions) == together
+    assert together[3] == figures.run_cases(typical, [cases[3]], dither_fraction=fractions[3])[0]
 
 
 def test_command_on_the_typical_file():
@@ -280,8 +344,8 @@ def test_command_on_the_typical_file():
 
 
 def test_dither_study_at_zero_matches_the_row_runs(typical):
-    study = figures.dither_study(typical, (0.0, 0.05))
-    plain = figures.run_cases(typical, figures.row_cases())
+    study = figures.dither_study(typical, (0.0, 0.05), seeds=(1,))
+    plain = figures.run_cases(typical, figures.row_cases((1,)))
     assert study[0]["sndr_db"] == pytest.approx(min(result.sndr_db for result in plain), abs=1e-9)
     assert study[1]["sndr_db"] != study[0]["sndr_db"]
     assert study[1]["peak_state_mv"] > study[0]["peak_state_mv"]

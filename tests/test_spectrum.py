@@ -38,6 +38,14 @@ def test_tone_lobe_across_the_band_edge(frequency_bin, tone_bin):
     assert reading.tone_dbfs == pytest.approx(dbfs(0.5), abs=0.1)
 
 
+def test_coherent_tone_fills_three_bins():
+    # periodic Hann: nothing past the neighbours of the tone's bin
+    power = spectrum.power_spectrum(sine(16301, 0.5))
+    assert power[16300] == pytest.approx(power[16301] / 4, rel=1e-9)
+    assert power[16302] == pytest.approx(power[16301] / 4, rel=1e-9)
+    assert np.max(power[[16298, 16299, 16303, 16304]]) < 1e-20 * power[16301]
+
+
 def test_in_band_sum_of_the_edge_tone_reads_low():
     # the reason for whole lobes: bin 16641 holds a sixth of the edge tone
     power = spectrum.power_spectrum(sine(BAND_LAST, 0.5))
@@ -128,3 +136,50 @@ def test_missing_or_garbled_file_fails(tmp_path):
     short = tmp_path / "short.txt"
     short.write_text("1\n-1\n" * 100)
     assert spectrum.main([str(short), "--bin", "16639"]) == 1
+
+
+# -- tone of a short record ----------------------------------------------------
+
+SHORT = np.arange(256)
+
+
+def short_sine(amplitude, tone_bin=65, phase=0.7):
+    return amplitude * np.sin(2.0 * np.pi * tone_bin * SHORT / 256 + phase)
+
+
+@pytest.mark.parametrize("amplitude, reference, expected", [
+    (0.3, 0.3, 0.0),
+    (0.15, 0.3, -6.0206),
+    (0.6, 0.3, 6.0206),
+    (-0.3, 0.3, 0.0),
+])
+def test_tone_error_known_answer(amplitude, reference, expected):
+    assert spectrum.tone_error_db(short_sine(amplitude), reference, 65) == pytest.approx(expected, abs=1e-6)
+
+
+def test_tone_error_reads_its_own_bin():
+    samples = short_sine(0.3) + short_sine(0.1, 63)
+    assert spectrum.tone_error_db(samples, 0.3, 65) == pytest.approx(0.0, abs=1e-6)
+    assert spectrum.tone_error_db(samples, 0.3, 63) == pytest.approx(-9.5424, abs=1e-4)
+    assert spectrum.tone_error_db(short_sine(0.3), 0.3, 64) < -200
+
+
+def test_silent_bits_give_a_figure():
+    assert spectrum.tone_error_db(np.ones(256), 0.5, 65) < -300
+
+
+@pytest.mark.parametrize("bits, amplitude, tone_bin, message", [
+    (np.r_[np.ones(255), np.nan], 0.5, 65, "finite"),
+    (np.ones((2, 256)), 0.5, 65, "one row"),
+    (["x"] * 256, 0.5, 65, "not numbers"),
+    (np.ones(256), 0.5, 128, "not between"),
+    (np.ones(256), 0.5, 0, "not between"),
+    (np.ones(256), 0.5, 65.0, "not an integer"),
+    (np.ones(256), 0.0, 65, "not a positive"),
+    (np.ones(256), float("nan"), 65, "not a positive"),
+    (np.ones(256), "0.5", 65, "not a positive"),
+    (np.ones(0), 0.5, 65, "not between"),
+])
+def test_tone_error_garbled_input_raises(bits, amplitude, tone_bin, message):
+    with pytest.raises(SpectrumError, match=message):
+        spectrum.tone_error_db(bits, amplitude, tone_bin)
