@@ -27,7 +27,7 @@ BATCH = 256
 AGREEMENT_BIN = 65
 AGREEMENT_POINTS = 256
 
-DITHER_FRACTIONS = (0.0, 0.02, 0.05, 0.1)
+DITHER_FRACTIONS = (0.0, 0.02, 0.04, 0.06, 0.08, 0.1)
 
 
 @dataclasses.dataclass(frozen=True)
