@@ -265,6 +265,7 @@ def test_row_runs():
     assert figures.CENTRE_BIN not in {tone_bin for tone_bin, _ in cases}
     single = figures.row_cases(figures.MISMATCH_SEEDS)
     assert len(single) == 256 and len({tone_bin for tone_bin, _ in single}) == 256
+    assert sweeps.FREQUENCY_BINS == figures.TONE_BINS
 
 
 def band_results(least_bin, least_db, loud_bin, loud_dbfs):
