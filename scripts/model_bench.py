@@ -282,6 +282,15 @@ def transistor_tone(folder, environment):
         raise BenchError(f"modulator: {error}") from None
 
 
+def path_figures(gain_a, gain_b):
+    """Gain difference of the paths and the round-trip loss of the worse one, in %."""
+    gains = np.array([gain_a, gain_b], dtype=float)
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise BenchError(f"path gains {gain_a}, {gain_b} are not positive numbers")
+    return {"path_gain_pct": 100 * abs(gains[0] - gains[1]) / np.mean(gains),
+            "leak_pct": 100 * (1 - gains.min())}
+
+
 def report(values, names):
     lines = []
     for name in names:
@@ -374,8 +383,7 @@ def main(argv=None):
         # One seed a tone in a mismatch sample keeps the sample short
         seeds = model_figures.MISMATCH_SEEDS if options.bench == "mismatch" else model_figures.TONE_SEEDS
         result = model_figures.figures(params, seeds)
-        result["path_gain_pct"] = 100 * abs(values["gain_a"] - values["gain_b"]) / (
-            0.5 * (abs(values["gain_a"]) + abs(values["gain_b"])))
+        result.update(path_figures(values["gain_a"], values["gain_b"]))
         result.update({"gain_a": values["gain_a"], "gain_b": values["gain_b"],
                        "cross_pct": 100 * values["cross"], "k": values["k"],
                        "offset_mv": 1e3 * values["offset_v"], "noise_uv": 1e6 * values["noise_v"],
@@ -383,7 +391,7 @@ def main(argv=None):
                        "ota_swing_mv": 1e3 * values["swing_v"]})
         report(result, ["sndr_db", "sndr_median_db", "sndr_worst_bin", "sndr_5mhz_db", "image_dbfs",
                         "image_worst_bin", "image_median_dbfs", "peak_state_mv", "swing_margin_mv",
-                        "path_gain_pct", "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "dither_mv",
+                        "path_gain_pct", "leak_pct", "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "dither_mv",
                         "noise_uv", "ota_swing_mv"])
     except BenchError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)

@@ -156,3 +156,26 @@ def test_input_gain_from_packet_visits():
     assert model_bench.input_gain(segments, {0}) == pytest.approx(0.4)
     with pytest.raises(BenchError):
         model_bench.input_gain(segments, {5})
+
+
+# -- path figures ----------------------------------------------------------------
+
+def test_path_figures_known_answer():
+    figures = model_bench.path_figures(0.995, 0.990)
+    assert figures["leak_pct"] == pytest.approx(1.0)
+    assert figures["path_gain_pct"] == pytest.approx(100 * 0.005 / 0.9925)
+
+
+def test_path_figures_take_the_worse_path_in_either_order():
+    assert model_bench.path_figures(0.990, 0.996)["leak_pct"] == pytest.approx(1.0)
+    assert model_bench.path_figures(0.996, 0.990)["leak_pct"] == pytest.approx(1.0)
+
+
+def test_path_figures_gain_above_one_is_a_negative_loss():
+    assert model_bench.path_figures(1.002, 1.004)["leak_pct"] == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("gains", [(float("nan"), 0.99), (0.99, 0.0), (-0.99, 0.99)])
+def test_path_figures_reject_bad_gains(gains):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.path_figures(*gains)
