@@ -328,3 +328,144 @@ covers yet is listed in the pending row ``ota_review``.
      - minor
      - The comparator sees VCMO, 0.503 VDDA.
      - Row ``decision`` is run at VDDA/2, 3 mV from VCMO at 1.08 V.
+
+4. Review of the built second-order macro
+-----------------------------------------
+
+The landed macro was read as a designer reads it, with netlists, benches, the
+model, the layout picture, the integrator's waveforms at ss_cold and a
+fresh-clone CI run. The table lists each finding with its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19
+     - serious
+     - The ``sndr`` row was the least of 20 chosen tones (46.94 dB at
+       ss_hot). Over every odd bin of the band the same model and
+       parameters give 45.07 dB at ss_hot and 46.00 dB at tt.
+     - Rows ``sndr`` and ``mismatch_sndr`` take the least over every odd
+       bin of the band (bins 16129 to 16639), 3 seeds at a corner and one
+       in a mismatch sample. Three attempts on the comparator dither
+       (amplitude, spectrum, and where it enters the loop) lifted the worst
+       corner to 45.48 dB at best (Design failures, section 20). The ideal
+       equations give 43.23 dB over the band and the 1-bit error taken as
+       white gives 44.75 dB, so the row is out of reach of this loop and
+       stays pending with its best figure.
+     - rows ``sndr`` and ``mismatch_sndr``, pending; test of the ideal
+       equations' least figure in ``tests/test_model.py``
+   * - R20
+     - serious
+     - No tone below -34 dBFS at any corner, a dynamic range of 34 dB.
+     - The fourth-order mode. The second-order mode keeps its range, which
+       the datasheet states.
+     - ``model4`` prints the cascade's range (Fourth-order mode, section
+       3); the mode's rows come with the mode on transistors
+   * - R21
+     - serious
+     - The regulated cascodes' stability was not shown, and the integrator
+       at ss_cold settled on a slow tail (18.77 of 20 ns).
+     - @@R21
+     - row ``cascode_phase_margin`` at every corner; row ``settling``
+   * - R22
+     - moderate
+     - Power-down was judged from one phase state, and the cascode gates
+       floated.
+     - ``powerdown`` drops enable in each of A1, A2, B1 and B2 with the
+       clock held at that phase's level and takes the worst current. The
+       cascode gates are pulled to VSS in power-down.
+     - row ``powerdown_current`` at its worst phase
+   * - R23
+     - moderate
+     - The model imported a bench script for its tone figure, and scipy was
+       imported nowhere.
+     - The tone-amplitude method is in ``model/spectrum.py``, which the
+       modulator's post script imports. The window and the FFT are scipy's.
+     - ``tests/test_spectrum.py``
+   * - R24
+     - moderate
+     - Settling and the cascode amplifiers' operating point were never run
+       over mismatch.
+     - ``make mismatch-settling`` runs both over the 30 samples at ss_cold.
+     - the datasheet's mismatch figures (section 4)
+   * - R25
+     - moderate
+     - The early-phase lead is 0.28 ns at ff_cold and 0.74 ns at ss_hot
+       against 0.3 to 0.6 ns.
+     - Its cost was measured instead of a third generator. A copy of the
+       generator with the delaying pull-down at 1.05 um put the lead at
+       0.60 ns at ss_hot, and one at 1.55 um put it at 0.306 ns at ff_cold.
+       Against the lead as it stands, integrator settling moved by 0.17 ns
+       at ss_hot and 0.05 ns at ff_cold, the round-trip gains by 0.004% and
+       0.007%, the carried share by 0.001% and 0.003%, and the tone error
+       not at all, since the bitstreams were the same.
+     - figures ``phases.early_lead_min_ns`` and ``early_lead_max_ns``;
+       pending row ``early_lead`` with the cost
+
+5. Review of the fourth-order plan
+----------------------------------
+
+One reviewer, given the specification, the plan and the circuits, hunted
+faults in the plan of the fourth-order mode by reading, hand calculation and
+short runs of the plan's own equations. The model of the mode is built; its
+circuit is not, so several findings are covered by rows that come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The plan wrote the cascade in the signs where the input and the DAC
+       enter with opposite signs. Built so, with resonator 1's DAC inverted,
+       the loop has poles at 1.41 and runs away.
+     - Equations in the cell's own signs. OUTP1 drives resonator 2's INP,
+       both DACs keep their polarity and M4 changes none.
+     - tests of ``model/loop.py`` that report an inverted DAC or a crossed
+       link as unstable; the DC step and the tone phase on transistors come
+       with the mode's circuit
+   * - F2
+     - serious
+     - About 500 MOS in both modes and a 1,530-cycle transistor overload run
+       exceed the CPU budget.
+     - CPU budgeted on 500 devices, at most 12,000 s; the transistor
+       overload check is a short burst.
+     - the CPU total printed by ``.ci/run``, once the mode's circuit is in
+   * - F3
+     - moderate
+     - Overload detected from runs of equal decisions would reset the loop
+       in normal operation.
+     - Detect on the state magnitude, if a reset is needed at all.
+     - ``model4`` prints the recovery after 1,000 samples at 0 dBFS (9 to 12
+       samples), so the model needs no reset
+   * - F4
+     - moderate
+     - A clocked resonator 2 in the second-order mode pulls 5 to 7 uA from
+       the shared VCMO divider.
+     - Resonator 2's phases gated low and its blocks powered down by PD2.
+     - power and tone rows of the second-order mode, once resonator 2 is in
+       the macro
+   * - F5
+     - moderate
+     - Noise and settling both scale with capacitance, and the power of
+       OTA1 did not follow from the trade.
+     - Noise budget of -70 dBFS for the 62 dB row. The design note gives
+       the noise that the row needs and what it costs OTA1.
+     - Fourth-order mode, section 4; settling and SNDR rows of the mode
+   * - F6
+     - moderate
+     - M4 read during reset gives OTA2 15 cycles before VALID instead of 28.
+     - M4 latched only while PD is high; a change after PD falls restarts
+       from PD.
+     - the logic bench, once M4 is in the sequencer

@@ -483,3 +483,54 @@ edge, as the comparator decided. A 1 TOhm shunt from every node to ground
 finish at the five corners, with the tone error at tt moved from -0.058 to
 -0.052 dB. A dither leaving at 17 ns brought the time reversal back at two
 corners of ``powerdown``.
+
+20. SNDR under 46 dB over the whole band
+----------------------------------------
+
+Judged over every odd bin of the band (256 tones, 3 seeds each), in place of
+20 chosen tones, the model gave a least SNDR at -6 dBFS of 46.00 dB at tt,
+45.07 dB at ss_hot, 44.81 dB at ss_cold, 45.39 dB at ff_hot and 44.21 dB at
+ff_cold (``signoff sim signoff/guarel.toml model`` at each corner, on the
+OTA of the commit "README, datasheet and pending list name the last CI
+run"). Four samples of the mismatch bench at ss_cold gave 45.43 to 46.67 dB.
+The worst tones lie near 4.924 and 5.076 MHz, where the loop's own pattern
+puts a spur of -51 to -53 dBFS on the image bin even with matched paths.
+With the image lobe left out of the noise the least figure is 46.75 to
+47.03 dB at every corner.
+
+Three attempts were made in the model on the parameters of each corner,
+each judged over the whole band at all five corners, with the comparator
+dither as the lever. The table gives the least figure of the best variant
+of each.
+
+=============================================  =====  ======  =======  ======  =======  =====
+Attempt                                        tt     ss_hot  ss_cold  ff_hot  ff_cold  Least
+=============================================  =====  ======  =======  ======  =======  =====
+Dither of the circuit (3.6 to 5.6% of peak)    46.00  45.07   44.81    45.39   44.21    44.21
+1. Amplitude 0 to 10% of the peak state, 10%   45.78  45.42   45.62    45.57   45.80    45.42
+2. Spectrum with a zero at fs/4, 10%           46.37  46.11   45.43    46.08   45.53    45.43
+3. One dither value for both paths of a pair   45.48  45.71   45.69    45.49   45.84    45.48
+=============================================  =====  ======  =======  ======  =======  =====
+
+Other variants gave 44.16 dB without dither, 44.94 and 44.95 dB at 6 and
+8%, 44.98 dB with the fs/4 zero at 14%, 45.31 dB with four dither levels at
+12%, 45.34 dB with path B's dither the negative of path A's, and 45.08 and
+44.55 dB with the dither added to the integrator at 1 and 2 mV rms. The
+larger dithers cost about 2 dB of median SNDR. Attempts 2 and 3 were run on
+a copy of the loop equations with the dither sequence replaced, which gave
+the model's own figures without the change, and none of them was kept.
+
+Each dither that lowers the image spur whitens the 1-bit error by as much,
+so the least figure levels out near 45.5 dB. The ideal equations give
+43.23 dB over the band (18 of 256 tones under 46 dB), and the 1-bit error
+taken as white gives 44.75 dB. A first-order loop on each path cannot meet
+46 dB on every tone of the band, so ``sndr`` and ``mismatch_sndr`` stay
+pending with the best figure, 45.48 dB, and the comparator keeps its dither.
+The fourth-order mode is the remedy.
+
+The planted fault with undersized CF reset switches (leak about 2% and a
+carried share of 1.6% at ss_cold) lowered ``sndr`` from 44.81 to 43.63 dB at
+ss_cold and from 46.00 to 45.87 dB at tt, but a row that already fails
+cannot catch it. It now fails the row ``round_trip_leak``, which holds the
+round-trip loss of the worse path to the 0.7% that 60 dB of OTA gain was
+budgeted for.
