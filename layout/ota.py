@@ -18,7 +18,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds"
 # ============================================================================
 # name      type    finger w  l     fingers  d      g      s      b
 DEVICES = {
-    "MTAIL": ("pmos", 10.0, 0.5,  64, "tail",  "VBP",  "VDDA", "VDDA"),
+    "MTAIL": ("pmos", 10.0, 0.5,  96, "tail",  "VBP",  "VDDA", "VDDA"),
     "MINP":  ("pmos", 8.0,  0.3,  10, "drn",   "INP",  "tail", "tail"),
     "MINN":  ("pmos", 8.0,  0.3,  10, "drp",   "INN",  "tail", "tail"),
     "DIN":   ("pmos", 8.0,  0.3,  8,  "tail",  "tail", "tail", "tail"),
@@ -32,18 +32,18 @@ DEVICES = {
     "MNCN":  ("nmos", 10.0, 0.5,  4,  "OUTN",  "ncgn", "foldn", "VSS"),
     "MSP":   ("nmos", 10.0, 0.5,  4,  "foldp", "VBN",  "VSS",  "VSS"),
     "MSN":   ("nmos", 10.0, 0.5,  4,  "foldn", "VBN",  "VSS",  "VSS"),
-    "MFP":   ("nmos", 10.0, 0.5,  9,  "foldp", "cmfb", "VSS",  "VSS"),
-    "MFN":   ("nmos", 10.0, 0.5,  9,  "foldn", "cmfb", "VSS",  "VSS"),
+    "MFP":   ("nmos", 10.0, 0.5,  13, "foldp", "cmfb", "VSS",  "VSS"),
+    "MFN":   ("nmos", 10.0, 0.5,  13, "foldn", "cmfb", "VSS",  "VSS"),
     "MATP":  ("pmos", 10.0, 0.5,  16, "atp",   "VBP",  "VDDA", "VDDA"),
     "MATN":  ("pmos", 10.0, 0.5,  16, "atn",   "VBP",  "VDDA", "VDDA"),
     "MAIP":  ("pmos", 4.0,  0.5,  1,  "ncgp",  "foldp", "atp", "VDDA"),
     "MAIN":  ("pmos", 4.0,  0.5,  1,  "ncgn",  "foldn", "atn", "VDDA"),
     "MARP":  ("pmos", 4.0,  0.5,  1,  "amp",   "VBNC", "atp",  "VDDA"),
     "MARN":  ("pmos", 4.0,  0.5,  1,  "amn",   "VBNC", "atn",  "VDDA"),
-    "MADP":  ("nmos", 4.0,  2.0,  1,  "amp",   "amp",  "VSS",  "VSS"),
-    "MADN":  ("nmos", 4.0,  2.0,  1,  "amn",   "amn",  "VSS",  "VSS"),
-    "MAMP":  ("nmos", 4.0,  2.0,  1,  "ncgp",  "amp",  "VSS",  "VSS"),
-    "MAMN":  ("nmos", 4.0,  2.0,  1,  "ncgn",  "amn",  "VSS",  "VSS"),
+    "MADP":  ("nmos", 2.0,  1.0,  1,  "amp",   "amp",  "VSS",  "VSS"),
+    "MADN":  ("nmos", 2.0,  1.0,  1,  "amn",   "amn",  "VSS",  "VSS"),
+    "MAMP":  ("nmos", 2.0,  1.0,  1,  "ncgp",  "amp",  "VSS",  "VSS"),
+    "MAMN":  ("nmos", 2.0,  1.0,  1,  "ncgn",  "amn",  "VSS",  "VSS"),
     "MRCNP": ("nmos", 0.5,  0.13, 1,  "refap", "P1",   "VCMO", "VSS"),
     "MRCPP": ("pmos", 1.0,  0.13, 1,  "refap", "P1B",  "VCMO", "VDDA"),
     "MRCNN": ("nmos", 0.5,  0.13, 1,  "refan", "P1",   "VCMO", "VSS"),
@@ -59,6 +59,8 @@ DEVICES = {
     "MPDF":  ("nmos", 0.5,  0.13, 1,  "cmfb",  "PD",   "VSS",  "VSS"),
     "MPDP":  ("nmos", 0.5,  0.13, 1,  "OUTP",  "PD",   "VSS",  "VSS"),
     "MPDN":  ("nmos", 0.5,  0.13, 1,  "OUTN",  "PD",   "VSS",  "VSS"),
+    "MPDCP": ("nmos", 0.5,  0.13, 1,  "ncgp",  "PD",   "VSS",  "VSS"),
+    "MPDCN": ("nmos", 0.5,  0.13, 1,  "ncgn",  "PD",   "VSS",  "VSS"),
 }
 
 # name      w     l     plus    minus
@@ -85,8 +87,9 @@ def mirrored(half, centre=()):
 
 # Regions from the bottom up, each a well with its tie net and its rows; a row
 # gives its fingers per unit and its units from left to right.
-SINKS = mirrored(["MFP", "MSP", "MFN", "MFP", "MSN", "MFN", "MFP", "MFN", "MSP", "MFP", "MFN", "MSN", "MFP"])
-SWITCHES_N = mirrored(["MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP"], ["MPDF"])
+SINKS = mirrored(["MFP", "MSP", "MFN", "MFP", "MSN", "MFN", "MFP", "MFN", "MFP",
+                  "MSP", "MFN", "MFP", "MSN", "MFN", "MFP", "MFN", "MFP"])
+SWITCHES_N = mirrored(["MPDCP", "MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP"], ["MPDF"])
 REGIONS = [
     ("VDDA", [
         (1,  mirrored(["MSHPP", "MRCPP"])),
@@ -108,6 +111,7 @@ REGIONS = [
         (2,  mirrored(["MPCP", "MPCN"] * 4)),
         (2,  mirrored(["MTOPP", "MTOPN", "MATP", "MATN"] * 2)),
         (2,  mirrored(["MTOPP", "MTOPN", "MATP", "MATN"] * 2)),
+        (4,  ["MTAIL"] * 8),
         (4,  ["MTAIL"] * 8),
         (4,  ["MTAIL"] * 8),
     ]),
