@@ -5,8 +5,8 @@
 .subckt ota INP INN OUTP OUTN VCMO VBP VBPC VBNC VBNS VBN P1 P1B P2 P2B PD VDDA VSS
 
 * -- input pair ---------------------------------------------------------------
-* 24 top-source units: 240 uA, so 120 uA per input device
-XMTAIL tail  VBP  VDDA  VDDA sg13_lv_pmos w=960u l=0.5u ng=96
+* 20 top-source units: 200 uA, so 100 uA per input device
+XMTAIL tail  VBP  VDDA  VDDA sg13_lv_pmos w=800u l=0.5u ng=80
 * near weak inversion for a high gm/Id; l=0.3u keeps the gate load down
 XMINP  drn   INP  tail  tail sg13_lv_pmos w=80u  l=0.3u ng=10
 XMINN  drp   INN  tail  tail sg13_lv_pmos w=80u  l=0.3u ng=10
@@ -17,7 +17,7 @@ XMICP  foldp VSS  drp   tail sg13_lv_pmos w=40u  l=0.13u ng=5
 * -- top sources and pmos cascodes -------------------------------------------
 * Each top source carries half the current of one input device. The cascode
 * on the steered side cuts off while slewing, which still leaves
-* (120 + 40) uA/CL of differential slew.
+* (100 + 40) uA/CL of differential slew.
 * 40u/0.5u units of 10 uA, W/L of 80 so that 0.13 V of Vsd suffices at ss_hot
 XMTOPP topp  VBP  VDDA  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
 XMTOPN topn  VBP  VDDA  VDDA sg13_lv_pmos w=160u l=0.5u ng=16
@@ -32,14 +32,14 @@ XMNCP  OUTP  ncgp foldp VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
 XMNCN  OUTN  ncgn foldn VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
 
 * -- sinks --------------------------------------------------------------------
-* 10u/0.5u units of 10 uA: four fixed, thirteen on the CMFB node. The tail
-* runs at a larger Vsd than its replica and carries 9 to 18% more than 24
-* units, so the sinks hold 17 units, most of them on the CMFB node. Short
+* 10u/0.5u units of 10 uA: four fixed, eleven on the CMFB node. The tail
+* runs at a larger Vsd than its replica and carries 9 to 18% more than 20
+* units, so the sinks hold 15 units, most of them on the CMFB node. Short
 * gates keep the CMFB node load small next to the 40 fF sense capacitors.
 XMSP   foldp VBN  VSS   VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
 XMSN   foldn VBN  VSS   VSS  sg13_lv_nmos w=40u  l=0.5u ng=4
-XMFP   foldp cmfb VSS   VSS  sg13_lv_nmos w=130u l=0.5u ng=13
-XMFN   foldn cmfb VSS   VSS  sg13_lv_nmos w=130u l=0.5u ng=13
+XMFP   foldp cmfb VSS   VSS  sg13_lv_nmos w=110u l=0.5u ng=11
+XMFN   foldn cmfb VSS   VSS  sg13_lv_nmos w=110u l=0.5u ng=11
 
 * -- cascode amplifiers ---------------------------------------------------------
 * PMOS pair, since the fold node sits near 0.15 V. Its output must stay above

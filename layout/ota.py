@@ -18,7 +18,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds"
 # ============================================================================
 # name      type    finger w  l     fingers  d      g      s      b
 DEVICES = {
-    "MTAIL": ("pmos", 10.0, 0.5,  96, "tail",  "VBP",  "VDDA", "VDDA"),
+    "MTAIL": ("pmos", 10.0, 0.5,  80, "tail",  "VBP",  "VDDA", "VDDA"),
     "MINP":  ("pmos", 8.0,  0.3,  10, "drn",   "INP",  "tail", "tail"),
     "MINN":  ("pmos", 8.0,  0.3,  10, "drp",   "INN",  "tail", "tail"),
     "DIN":   ("pmos", 8.0,  0.3,  8,  "tail",  "tail", "tail", "tail"),
@@ -32,8 +32,8 @@ DEVICES = {
     "MNCN":  ("nmos", 10.0, 0.5,  4,  "OUTN",  "ncgn", "foldn", "VSS"),
     "MSP":   ("nmos", 10.0, 0.5,  4,  "foldp", "VBN",  "VSS",  "VSS"),
     "MSN":   ("nmos", 10.0, 0.5,  4,  "foldn", "VBN",  "VSS",  "VSS"),
-    "MFP":   ("nmos", 10.0, 0.5,  13, "foldp", "cmfb", "VSS",  "VSS"),
-    "MFN":   ("nmos", 10.0, 0.5,  13, "foldn", "cmfb", "VSS",  "VSS"),
+    "MFP":   ("nmos", 10.0, 0.5,  11, "foldp", "cmfb", "VSS",  "VSS"),
+    "MFN":   ("nmos", 10.0, 0.5,  11, "foldn", "cmfb", "VSS",  "VSS"),
     "MATP":  ("pmos", 10.0, 0.5,  16, "atp",   "VBP",  "VDDA", "VDDA"),
     "MATN":  ("pmos", 10.0, 0.5,  16, "atn",   "VBP",  "VDDA", "VDDA"),
     "MAIP":  ("pmos", 4.0,  0.5,  1,  "ncgp",  "foldp", "atp", "VDDA"),
@@ -87,8 +87,8 @@ def mirrored(half, centre=()):
 
 # Regions from the bottom up, each a well with its tie net and its rows; a row
 # gives its fingers per unit and its units from left to right.
-SINKS = mirrored(["MFP", "MSP", "MFN", "MFP", "MSN", "MFN", "MFP", "MFN", "MFP",
-                  "MSP", "MFN", "MFP", "MSN", "MFN", "MFP", "MFN", "MFP"])
+SINKS = mirrored(["MFP", "MSP", "MFN", "MFP", "MSN", "MFN", "MFP",
+                  "MFN", "MSP", "MFP", "MFN", "MSN", "MFP", "MFN", "MFP"])
 SWITCHES_N = mirrored(["MPDCP", "MPDP", "MSHNP", "MRCNP", "MSBP", "MRBP"], ["MPDF"])
 REGIONS = [
     ("VDDA", [
@@ -111,9 +111,8 @@ REGIONS = [
         (2,  mirrored(["MPCP", "MPCN"] * 4)),
         (2,  mirrored(["MTOPP", "MTOPN", "MATP", "MATN"] * 2)),
         (2,  mirrored(["MTOPP", "MTOPN", "MATP", "MATN"] * 2)),
-        (4,  ["MTAIL"] * 8),
-        (4,  ["MTAIL"] * 8),
-        (4,  ["MTAIL"] * 8),
+        (4,  ["MTAIL"] * 10),
+        (4,  ["MTAIL"] * 10),
     ]),
 ]
 
