@@ -29,14 +29,16 @@ Cp2  p2  0 120f
 Cp2b p2b 0 120f
 Cp1e p1e 0 60f
 Cp2e p2e 0 60f
-Ca1  a1  0 60f
-Ca1b a1b 0 60f
-Ca2  a2  0 60f
-Ca2b a2b 0 60f
-Cb1  b1  0 60f
-Cb1b b1b 0 60f
-Cb2  b2  0 60f
-Cb2b b2b 0 60f
+* path phases: the resonator's switch gates at 1.8 fF/um (nmos) and
+* 1.5 fF/um (pmos), the kit's on-state gate capacitance at l=0.13u
+Ca1  a1  0 130f
+Ca1b a1b 0 170f
+Ca2  a2  0 80f
+Ca2b a2b 0 85f
+Cb1  b1  0 130f
+Cb1b b1b 0 170f
+Cb2  b2  0 80f
+Cb2b b2b 0 85f
 
 .control
 set wr_singlescale

@@ -93,20 +93,22 @@ XR1   X1   PD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XR2   X2   PD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * -- path phases ------------------------------------------------------------
-* each NOR drives 60 fF plus its complement's inverter
-XA1P1 A1S  X1   VDDD VDDD sg13_lv_pmos w=6u   l=0.13u ng=1
-XA1P2 A1   M1B  A1S  VDDD sg13_lv_pmos w=6u   l=0.13u ng=1
-XA1N1 A1   X1   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
-XA1N2 A1   M1B  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
-XA1BP A1B  A1   VDDD VDDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XA1BN A1B  A1   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+* A2 and B2 drive about 80 fF plus their complement's inverter. A1 and B1
+* drive the wide read switches of the storage pairs, 130 fF and 170 fF on
+* the complement, so their gates are twice as wide.
+XA1P1 A1S  X1   VDDD VDDD sg13_lv_pmos w=12u  l=0.13u ng=1
+XA1P2 A1   M1B  A1S  VDDD sg13_lv_pmos w=12u  l=0.13u ng=1
+XA1N1 A1   X1   VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XA1N2 A1   M1B  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XA1BP A1B  A1   VDDD VDDD sg13_lv_pmos w=6u   l=0.13u ng=1
+XA1BN A1B  A1   VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 
-XB1P1 B1S  X1N  VDDD VDDD sg13_lv_pmos w=6u   l=0.13u ng=1
-XB1P2 B1   M1B  B1S  VDDD sg13_lv_pmos w=6u   l=0.13u ng=1
-XB1N1 B1   X1N  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
-XB1N2 B1   M1B  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
-XB1BP B1B  B1   VDDD VDDD sg13_lv_pmos w=3u   l=0.13u ng=1
-XB1BN B1B  B1   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1
+XB1P1 B1S  X1N  VDDD VDDD sg13_lv_pmos w=12u  l=0.13u ng=1
+XB1P2 B1   M1B  B1S  VDDD sg13_lv_pmos w=12u  l=0.13u ng=1
+XB1N1 B1   X1N  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XB1N2 B1   M1B  VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
+XB1BP B1B  B1   VDDD VDDD sg13_lv_pmos w=6u   l=0.13u ng=1
+XB1BN B1B  B1   VSS  VSS  sg13_lv_nmos w=3u   l=0.13u ng=1
 
 XA2P1 A2S  X2N  VDDD VDDD sg13_lv_pmos w=6u   l=0.13u ng=1
 XA2P2 A2   M2B  A2S  VDDD sg13_lv_pmos w=6u   l=0.13u ng=1

@@ -71,6 +71,9 @@ XCFCN CFON VCMO P2 P2B VDDA VSS tgate wn=14u wp=28u
 * side. Their channel charge is released while the OTA loses its last
 * feedback path, and part of it crosses with the state: at 8u the round
 * trip lost 1.2% at ss_cold, at 4u 0.54%.
+* The read switches return the output plate to VCMO, mid-rail, where a
+* tgate is weakest. At 14u/28u they left a 2.9 ns tail on the integrating
+* phase at ss_cold, so they are twice the size of the write switches.
 * path A
 XSAP1 SAPS SAPO cap_cmim w=5.8u l=5.8u
 XSAP2 SAPS SAPO cap_cmim w=5.8u l=5.8u
@@ -82,7 +85,7 @@ XWAPE SAPW P2E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRAPG SAPS A1  SAPR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRAPE SAPR P1E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWAPO SAPO OUTP A2 A2B VDDA VSS tgate wn=14u wp=28u
-XRAPO SAPO VCMO A1 A1B VDDA VSS tgate wn=14u wp=28u
+XRAPO SAPO VCMO A1 A1B VDDA VSS tgate wn=28u wp=56u
 XSAN1 SANS SANO cap_cmim w=5.8u l=5.8u
 XSAN2 SANS SANO cap_cmim w=5.8u l=5.8u
 XSAN3 SANS SANO cap_cmim w=5.8u l=5.8u
@@ -93,7 +96,7 @@ XWANE SANW P2E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRANG SANS A1  SANR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRANE SANR P1E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWANO SANO OUTN A2 A2B VDDA VSS tgate wn=14u wp=28u
-XRANO SANO VCMO A1 A1B VDDA VSS tgate wn=14u wp=28u
+XRANO SANO VCMO A1 A1B VDDA VSS tgate wn=28u wp=56u
 * path B
 XSBP1 SBPS SBPO cap_cmim w=5.8u l=5.8u
 XSBP2 SBPS SBPO cap_cmim w=5.8u l=5.8u
@@ -105,7 +108,7 @@ XWBPE SBPW P2E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRBPG SBPS B1  SBPR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRBPE SBPR P1E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWBPO SBPO OUTP B2 B2B VDDA VSS tgate wn=14u wp=28u
-XRBPO SBPO VCMO B1 B1B VDDA VSS tgate wn=14u wp=28u
+XRBPO SBPO VCMO B1 B1B VDDA VSS tgate wn=28u wp=56u
 XSBN1 SBNS SBNO cap_cmim w=5.8u l=5.8u
 XSBN2 SBNS SBNO cap_cmim w=5.8u l=5.8u
 XSBN3 SBNS SBNO cap_cmim w=5.8u l=5.8u
@@ -116,7 +119,7 @@ XWBNE SBNW P2E SUMN  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XRBNG SBNS B1  SBNR VSS sg13_lv_nmos w=8u l=0.13u ng=1
 XRBNE SBNR P1E SUMP  VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XWBNO SBNO OUTN B2 B2B VDDA VSS tgate wn=14u wp=28u
-XRBNO SBNO VCMO B1 B1B VDDA VSS tgate wn=14u wp=28u
+XRBNO SBNO VCMO B1 B1B VDDA VSS tgate wn=28u wp=56u
 
 * -- reset -----------------------------------------------------------------
 * RST shorts the outputs to each other and the summing nodes to VCMI, so
