@@ -86,7 +86,7 @@ whose states sit at the clip for more than 10% of its samples counts as
 railed, and any railed run at -6 dBFS makes the bench print ``unstable = 1``
 and fail.
 
-Overload is run on the 20 tones of the second-order row, one seed each. The
+Overload is run on every odd bin of the band, one seed each. The
 input is held at 0 dBFS for 1,000 samples from reset and then at -6 dBFS. The
 recovery is the number of samples after the input's return until both states
 stay within 10% above the peaks of the same tone and seed run at -6 dBFS
@@ -99,8 +99,8 @@ ff_hot, was read as the recovery.
 ----------
 
 The bench was run at each corner with ``signoff sim signoff/guarel.toml model4
---corner C -j 2 --out build/final/sim-model4-C``, which gave the figures
-below. Each row names the corner C. The margin is the least of the two
+--corner C``, on the circuits of the commit "Storage-pair read switches twice
+the write switches' size", which gave the figures below. The margin is the least of the two
 resonators, and the CPU time is that of the whole bench (block benches and
 model) as it prints it.
 
@@ -108,19 +108,19 @@ model) as it prints it.
 Corner   SNDR   Median  DR     V1      V2      Swing  Margin  Recovery  Change  Noise   CPU
          dB     dB      dB     mV      mV      mV     mV      samples   dB      uV      s
 =======  =====  ======  =====  ======  ======  =====  ======  ========  ======  ======  ====
-tt       59.91  60.68   65.98  437.9   432.0   708.8  271.0   11        -0.39   1460    182
-ss_cold  59.16  59.99   65.27  467.1   457.9   624.7  157.5   9         -0.41   1586    204
-ss_hot   59.20  59.99   65.11  430.3   423.5   545.8  115.6   9         -0.29   1605    194
-ff_hot   58.96  59.77   64.92  448.2   447.3   799.6  351.4   11        -0.35   1633    177
-ff_cold  60.70  61.45   66.80  441.2   445.1   869.7  424.5   12        -0.52   1307    207
+tt       60.01  60.75   66.08  433.9   429.6   711.1  277.2   11        -0.61   1448    190
+ss_cold  59.03  59.83   65.13  463.2   454.3   624.1  160.9   9         -0.59   1618    187
+ss_hot   59.15  60.02   65.12  437.3   423.0   544.8  107.5   7         -0.48   1597    182
+ff_hot   59.20  59.92   65.16  450.6   446.5   803.9  353.2   12        -0.54   1601    201
+ff_cold  60.77  61.51   66.85  440.5   443.4   876.1  432.8   16        -0.72   1297    203
 =======  =====  ======  =====  ======  ======  =====  ======  ========  ======  ======  ====
 
 Noise is resonator 1's input-referred noise a sample, and change is the least,
-over the 20 tones, of the SNDR after overload less the undisturbed SNDR. The
+over the band's tones, of the SNDR after overload less the undisturbed SNDR. The
 mode's own limits are 62 dB of least SNDR, 66 dB of dynamic range, a swing
 margin of at least 0 and a recovery within 500 samples. With today's noise the
-cascade misses the SNDR limit at every corner (58.96 dB at ff_hot) and the
-dynamic range at every corner but ff_cold (64.92 dB at ff_hot). Swing and
+cascade misses the SNDR limit at every corner (59.03 dB at ss_cold) and the
+dynamic range at every corner but tt and ff_cold (65.12 dB at ss_hot). Swing and
 overload are met at every corner. Each bench took about 3 to 3.5 minutes of
 wall time.
 
@@ -133,7 +133,8 @@ gain. The model was run at tt with resonator 1's input-referred noise set to
 each value below, everything else as in section 3, by ``python3 -m
 model.cascade tests/cases/model_bench_tt.json --noise-uv 850 1000 1070 1200
 1460``. The input file holds the parameters of ``signoff sim
-signoff/guarel.toml model --corner tt``. The least SNDR uses 3 seeds, the
+signoff/guarel.toml model --corner tt`` on the OTA before its tail was
+raised to 200 uA, whose noise differs from today's by 1%. The least SNDR uses 3 seeds, the
 dynamic range one seed, as in the bench.
 
 =============  ===========  ======  ============
@@ -149,10 +150,10 @@ Noise, uV      Least SNDR   Median  Dyn. range
 A least SNDR of 62 dB therefore needs at most 1.08 mV a sample at the input
 of resonator 1 at tt. The same study on the ff_hot parameters (``python3 -m
 model.cascade tests/cases/model_bench_ff_hot.json --noise-uv 1000 1070
-1100``, the parameters of the ``model4`` run at ff_hot) gave 62.30, 61.86 and
-61.66 dB, so ff_hot needs at most 1.05 mV, with 68.1 to 68.7 dB of dynamic
-range. Resonator 1 is therefore sized for 1.05 mV at ff_hot, which is also
-its noisiest corner. The goal of 0.85 mV leaves about 1.3 dB of margin.
+1100``, the parameters of a ``model4`` run at ff_hot on the same former OTA)
+gave 62.30, 61.86 and 61.66 dB, so ff_hot needs at most 1.05 mV, with 68.1
+to 68.7 dB of dynamic range. Resonator 1 is therefore sized for 1.05 mV at
+ff_hot. Today ss_cold is 1% noisier than ff_hot and was not studied apart. The goal of 0.85 mV leaves about 1.3 dB of margin.
 
 The noise bench splits today's state noise into the OTA and switch noise of
 phi1, frozen on the state, and the kT/C noise sampled onto Ci and onto the
@@ -161,24 +162,24 @@ DAC capacitor in phi2. Referred to the input, the parts are as follows.
 =======  =========  ======  ======  ======
 Corner   OTA, phi1  Ci      DAC     Total
 =======  =========  ======  ======  ======
-tt       1392 uV    312 uV  311 uV  1460 uV
-ff_hot   1556 uV    345 uV  354 uV  1633 uV
+tt       1379 uV    312 uV  311 uV  1448 uV
+ff_hot   1523 uV    345 uV  354 uV  1601 uV
 =======  =========  ======  ======  ======
 
 The OTA dominates, so the levers are taken in this order:
 
 1. The DAC charge through Ci1 itself. Ci1 samples the input and the
    reference in one capacitor, which drops the DAC capacitor's kT/C term and
-   its load on the summing node. At ff_hot this alone gives 1594 uV.
+   its load on the summing node. At ff_hot this alone gives 1561 uV.
 2. A quieter OTA1, with less sink gm against the input pair's. With 30% less
    OTA noise power, the figure of the design review (finding F5), ff_hot
-   gives 1347 uV.
+   gives 1320 uV.
 3. A larger resonator 1. Scaling Ci1, CF1, the storage pairs and the OTA's
    load by m divides every noise power by m and, at a fixed gm, multiplies
    the settling time constant by m, so gm must grow by m as well.
 
-With both first levers, 1.05 mV needs m = 1.65 at ff_hot (1.26 at tt, which
-does not set the size), and the 0.85 mV goal needs m = 2.51. The gain of
+With both first levers, 1.05 mV needs m = 1.58 at ff_hot, and the 0.85 mV
+goal needs m = 2.41. The gain of
 feedback factor from dropping the DAC capacitor is not counted, which leaves
 some margin in these figures. They are hand estimates from the noise bench's
 parts, not a simulation of a resized resonator, and they assume that the
@@ -191,13 +192,13 @@ k = 0.4.
 The input pair of today's OTA runs near weak inversion, so gm follows the
 current, and scaling every branch of the OTA by m keeps its current
 densities, its swing and its slew rate against the larger load. Today's OTA
-draws 397 uA at tt (``ota_dc`` inside the bench, 0.48 mW at 1.2 V). For
-1.05 mV, m = 1.65 gives about 655 uA and 0.79 mW at tt, over the 0.60 mW that
-the mode's power budget gives OTA1. Within the 1.3 mW row, with bias 0.10,
-VDDD 0.10 and comparators 0.05 mW, OTA2 would then have about 0.26 mW instead
-of 0.45 mW. Resonator 2 can be smaller than resonator 1 because its noise is
+draws 442 uA at tt with its bias (``ota_dc`` inside the bench, 0.53 mW at
+1.2 V). For 1.05 mV, m = 1.58 gives about 700 uA and 0.84 mW at tt, over the
+0.60 mW that the mode's power budget gives OTA1. Within the 1.3 mW row, with
+bias 0.10, VDDD 0.10 and comparators 0.05 mW, OTA2 would then have about
+0.21 mW instead of 0.45 mW. Resonator 2 can be smaller than resonator 1 because its noise is
 shaped, so that split is possible, but it must still settle in phi2. The
-0.85 mV goal (m = 2.51, about 1.2 mW for OTA1) does not fit the row.
+0.85 mV goal (m = 2.41, about 1.3 mW for OTA1) does not fit the row.
 
 6. Overload
 -----------
@@ -205,10 +206,10 @@ shaped, so that split is possible, but it must still settle in phi2. The
 With both states clipped at the OTA swing, 1,000 samples at 0 dBFS drove V2
 to the clip at every corner and V1 to about 0.54 V. After the input returned
 to -6 dBFS both states were back within 10% of their undisturbed peaks within
-9 to 12 samples at every corner, against the limit of 500. The SNDR read 500
-samples after the return was at most 0.52 dB below the undisturbed one. That
+7 to 16 samples at every corner, against the limit of 500. The SNDR read 500
+samples after the return was at most 0.72 dB below the undisturbed one. That
 is within the spread of two seeds of the same tone at tt (-0.66 to +0.76 dB
-over the 20 tones). The model therefore needs no reset after overload. Should
+over 20 tones). The model therefore needs no reset after overload. Should
 the transistor burst show otherwise, the reset must be detected on the state
 magnitude (about 0.5 V), since runs of equal decisions are longer at -6 dBFS
 than in overload. The OTA's own recovery from saturation, and its CMFB's, are

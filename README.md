@@ -160,7 +160,12 @@ Two commands do all of the set-up (Python packages, the compiled sequencer).
 `make check` is what continuous integration runs (`.ci/run`). `make layout`
 draws the OTA (`build/gds/ota.gds`), `make pex` extracts it, and
 `make crossings` runs the block benches at the crossings of the supply,
-temperature and passive ranges (`doc/crossings.rst`). Two records are too
+temperature and passive ranges (`doc/crossings.rst`). `make
+mismatch-settling` runs the integrator's settling and the cascode
+amplifiers' headroom over the 30 mismatch samples at ss_cold
+(`records/mismatch.toml`). The fourth-order cascade exists in the model
+only; `signoff sim signoff/guarel.toml model4 --corner C` prints its
+figures at a corner (`doc/fourth_order.rst`). Two records are too
 long for CI and have their own targets. `make sweeps` runs the model bench at
 each corner and then the model's sweeps of input level, tone frequency and
 path mismatch with those parameters, and writes `doc/sweeps.rst`. `make
@@ -198,12 +203,13 @@ fault (drains of MICN on the wrong fold node) caught by LVS.
 | `circuits/` | one block a file: `tgate`, `ota`, `bias`, `comparator`, `dac`, `phases`, `resonator`, `guarel` |
 | `layout/` | the OTA's klayout.db layout script, its picture generator and its extraction configuration |
 | `crossings/` | the configuration of the crossing corners, outside CI |
+| `records/` | the configuration of the settling and headroom run over mismatch, outside CI |
 | `rtl/` | wake-up sequencer with its PRBS31 dither, its co-simulation wrapper, and its testbench and reset test |
 | `benches/` | ngspice decks, one for each bench of `signoff/guarel.toml` |
-| `model/` | the loop's difference equations with their non-idealities, the SNDR and image method, and the sweeps |
-| `scripts/` | measurements on bench waveforms (tone, wake-up, settling, path gains, common-mode kick), the model's block runs (`model_bench.py`), the sequencer's logic bench and flow runners, the sweep record and datasheet plots, and the finger merge of the extraction |
+| `model/` | the loop's difference equations with one or two resonators and their non-idealities, the SNDR and image method, the cascade's figures, and the sweeps |
+| `scripts/` | measurements on bench waveforms (tone, wake-up, settling, path gains, common-mode kick), the model's block runs (`model_bench.py`), the cascode loops' break (`cascode_loop.py`), the sequencer's logic bench and flow runners, the sweep record and datasheet plots, and the finger merge of the extraction |
 | `flow/` | the stock OpenROAD flow's configuration of the sequencer |
 | `tests/` | tests of the scripts |
-| `doc/` | datasheet with its plots, design review, design failures, crossings, the sweep record and the OTA layout picture |
+| `doc/` | datasheet with its plots, design review, design failures, crossings, the sweep record, the design note of the fourth-order mode and the OTA layout picture |
 | `signoff/` | sign-off configurations of the macro and of the drawn OTA, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that the sign-off run applies to a copy |
