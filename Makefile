@@ -70,10 +70,13 @@ crossings: setup rtl
 	signoff run crossings/crossings.toml
 
 # integrator settling and the cascode amplifiers' headroom in the 30
-# mismatch samples at ss_cold; the tables land in build/records/
+# mismatch samples at ss_cold; the tables land in build/records/. Both runs
+# are made before a miss of either fails the target.
 mismatch-settling: setup rtl pex
-	signoff sim records/mismatch.toml integrator --samples 30 -j $(JOBS) --out build/records/settling
-	signoff sim records/mismatch.toml ota_op --schematic --samples 30 -j $(JOBS) --out build/records/ota_op
+	@status=0; \
+	signoff sim records/mismatch.toml integrator --samples 30 -j $(JOBS) --out build/records/settling || status=1; \
+	signoff sim records/mismatch.toml ota_op --schematic --samples 30 -j $(JOBS) --out build/records/ota_op || status=1; \
+	exit $$status
 
 # the model's sweeps at each corner, from the block benches of that corner;
 # a corner whose sndr row misses still gives its parameters

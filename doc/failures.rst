@@ -534,3 +534,69 @@ ss_cold and from 46.00 to 45.87 dB at tt, but a row that already fails
 cannot catch it. It now fails the row ``round_trip_leak``, which holds the
 round-trip loss of the worse path to the 0.7% that 60 dB of OTA gain was
 budgeted for.
+
+21. Slow settling tail at ss_cold
+---------------------------------
+
+At ss_cold the integrating phase settled on a tail with a time constant of
+about 2.3 ns after the main loop had settled, which set 18.77 of 20 ns. The
+regulated cascodes were the first suspect, but their loops, broken at the
+cascode gates (``cascode``), showed 62.4 degrees at 183 MHz against the main
+loop's 99 MHz crossing, and twice the amplifier current (18.84 ns, with the
+cascode margin down to 56.7 degrees) or a mirror of 1u/0.5u (19.00 ns) left
+the tail as it was. Runs with switches of the resonator made ideal, in copies
+of the netlist at ss_cold, found the cause.
+
+=================================================  =========
+Switches made ideal                                settle_ns
+=================================================  =========
+none                                               18.77
+CF output switches                                 16.92
+and the input and DAC shorting switches            16.44
+and the storage-pair read switches                 12.47
+read switches alone                                16.34
+=================================================  =========
+
+The read switches return the storage pair's output plate to VCMO in phi1,
+at mid-rail, where a 14u/28u tgate has about 11 kOhm at ss_cold, which with
+the 250 fF pair makes 2.9 ns. They are now 28u/56u. Together with the OTA's
+tail raised from 160 to 200 uA (15 sink units, cascode-amplifier mirrors of
+2u/1u), ``integrator`` at ss_cold reads 17.54 ns. The rest comes from
+slewing. On a large step the cascode of the steered side cuts off, its
+amplifier drives the cascode gate from about 0.53 V to 50 mV, and it needs
+about 4 ns to return, so the 15 ns aimed at was not reached. No fix was found
+for that recovery.
+
+A first version with a 240 uA tail (17 sink units) settled in 18.03 ns on
+the old switches but kept only 50 degrees in phi2 at ss_cold, and its loop
+bench read a common-mode margin of 61.5 degrees at a 1.5 MHz crossing at tt.
+That figure came from the wiring capacitance of the tail node in the
+extraction; without those 19 capacitors it read 91.3 degrees at 73 MHz, and
+the switched CMFB recovered from a kick in one cycle. Wider CF output
+switches (four times, or the pmos twice) were far worse and had not settled
+at 22.6 ns, for a reason not found.
+
+22. Phase gap lost to the wider read switches
+---------------------------------------------
+
+The phases bench loaded every path phase with 60 fF. The resonator's gates
+on A1 and its complement are 130 fF and 170 fF with the wider read switches,
+at the kit's on-state gate capacitance (1.8 fF/um nmos, 1.5 fF/um pmos). With
+those loads and the former drivers, ``phases`` read a least gap of 0.336 ns at
+ff_hot, against 0.4 ns. The former switch sizes with their own true loads
+gave 0.469 ns. The NORs and inverters of A1 and B1 were made twice as wide,
+and the least gap is again 0.469 ns (ff_cold), the largest 1.40 ns (ss_cold).
+The bench now loads each path phase with the resonator's gate capacitance.
+
+23. Fourth-order cascade short of its noise limits
+--------------------------------------------------
+
+The model of the cascade, with resonator 2 a copy of resonator 1's blocks at
+k1 = 0.3 and k2 = 0.5, gave a least SNDR of 59.03 to 60.77 dB against the
+mode's 62 dB and a dynamic range of 65.12 to 66.85 dB against 66 dB
+(Fourth-order mode, section 3). Resonator 1's input-referred noise of 1.30 to
+1.62 mV a sample sets both, where 1.05 mV is needed. The design note sizes
+resonator 1 for it. The first overload figure read 1,860 samples at ff_hot,
+because one sample long after the return passed the undisturbed peak by 1.5%
+while the states had returned within 11 samples. The recovery now counts
+from the last sample more than 10% above that peak.
