@@ -18,7 +18,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from scripts.model_bench import BenchError, run_deck  # noqa: E402
+from scripts.model_bench import BenchError, run_deck, run_folder  # noqa: E402
 
 # amplifier output, fold node, and the net that the cascode gate moves to
 BREAKS = (("ncgp", "foldp", "ncgpg"), ("ncgn", "foldn", "ncgng"))
@@ -77,13 +77,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     environment = os.environ
-    folder = environment.get("SIGNOFF_DIR")
     try:
-        if not folder or not os.path.isdir(folder):
-            raise BenchError("SIGNOFF_DIR is not a folder")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(name):
-                raise BenchError(f"{name} is not set")
+        folder = run_folder(environment)
         try:
             with open(environment["SIGNOFF_NETLIST"]) as handle:
                 text = handle.read()

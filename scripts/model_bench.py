@@ -345,19 +345,25 @@ def cascade_figures(params, folder):
         raise BenchError(f"cascade: {found['railed_runs']} runs railed at -6 dBFS, the loop is unstable")
 
 
+def run_folder(environment):
+    """The run folder, once signoff's folder, header and netlist are all given."""
+    folder = environment.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise BenchError("SIGNOFF_DIR is not a folder")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not environment.get(name):
+            raise BenchError(f"{name} is not set")
+    return folder
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["model", "mismatch", "agreement", "model4"])
     options = parser.parse_args(argv)
 
     environment = os.environ
-    folder = environment.get("SIGNOFF_DIR")
     try:
-        if not folder or not os.path.isdir(folder):
-            raise BenchError("SIGNOFF_DIR is not a folder")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(name):
-                raise BenchError(f"{name} is not set")
+        folder = run_folder(environment)
 
         from model import figures as model_figures
         from model import parameters as model_parameters

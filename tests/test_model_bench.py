@@ -179,3 +179,19 @@ def test_path_figures_gain_above_one_is_a_negative_loss():
 def test_path_figures_reject_bad_gains(gains):
     with pytest.raises(model_bench.BenchError):
         model_bench.path_figures(*gains)
+
+
+# -- run folder ------------------------------------------------------------------
+
+def test_run_folder_needs_folder_header_and_netlist(tmp_path):
+    given = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    assert model_bench.run_folder(given) == str(tmp_path)
+    for name in given:
+        with pytest.raises(model_bench.BenchError):
+            model_bench.run_folder({key: value for key, value in given.items() if key != name})
+
+
+def test_run_folder_rejects_a_missing_folder(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_folder({"SIGNOFF_DIR": str(tmp_path / "gone"), "SIGNOFF_HEADER": "h",
+                                "SIGNOFF_NETLIST": "n"})
