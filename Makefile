@@ -56,13 +56,22 @@ modulator: setup rtl pex
 test: setup
 	$(PYTHON) -m pytest tests -q
 
-check: test rtl layout pex
-	@for config in $(CONFIGS); do \
+# The tests run beside the sign-off runs, so that CI's wall time is the
+# longer of the two; their report follows the runs.
+check: setup rtl layout pex
+	@mkdir -p build; \
+	$(PYTHON) -m pytest tests -q > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		signoff run $$config || status=1; \
+	done; \
+	echo "== tests"; \
+	wait $$tests || status=1; \
+	cat build/pytest.log; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # -- records outside CI ------------------------------------------------------------
 # block benches at the crossings of the supply, temperature and passive ranges

@@ -21,20 +21,20 @@ RINP  inp_src INP 200
 RINN  inn_src INN 200
 
 * -- enable windows -------------------------------------------------------------
-* Four wake-ups, 2.55 us apart so that each starts at the same point of the
+* Four wake-ups, 2.15 us apart so that each starts at the same point of the
 * clock. Enable falls 1037.5 ns after it rose, when RST has been released
 * for about four cycles, and each later window falls 25 ns further into the
 * cycle: phi1 and phi2 of one path, then phi1 and phi2 of the other.
 .param rise0 = 100n
-.param rise1 = 2650n
-.param rise2 = 5200n
-.param rise3 = 7750n
+.param rise1 = 2250n
+.param rise2 = 4400n
+.param rise3 = 6550n
 .param fall0 = 1137.5n
-.param fall1 = 3712.5n
-.param fall2 = 6287.5n
-.param fall3 = 8862.5n
-* the clock stays still for 28 periods, so it restarts at the level it held
-.param hold  = 1400n
+.param fall1 = 3312.5n
+.param fall2 = 5487.5n
+.param fall3 = 7662.5n
+* the clock stays still for 20 periods, so it restarts at the level it held
+.param hold  = 1000n
 VEN   en_src 0 pwl(0 0 {rise0} 0 {rise0 + 100p} {vddd} {fall0} {vddd} {fall0 + 100p} 0
 + {rise1} 0 {rise1 + 100p} {vddd} {fall1} {vddd} {fall1 + 100p} 0
 + {rise2} 0 {rise2 + 100p} {vddd} {fall2} {vddd} {fall2 + 100p} 0
@@ -73,7 +73,7 @@ set xtrtol=7
 * keeps the comparator's decisions from stopping the run
 option reltol=1e-3 rshunt=1e12
 save v(EN) v(PD) i(VDDA) v(xdut.a1) v(xdut.a2) v(xdut.b1) v(xdut.b2)
-tran 0.2n 10.27u 0 1n uic
+tran 0.2n 8.67u 0 1n uic
 
 meas tran idda_run avg i(VDDA) from=950n to=1130n
 let idda_run_ua = -idda_run*1e6
@@ -81,7 +81,9 @@ echo "idda_run_ua = $&idda_run_ua"
 
 * -- current of each window, named by the path phase that enable cut -----------------
 * A phase that no window cut prints nothing, so the worst figure is missing
-* and the run fails.
+* and the run fails. The average is taken 0.6 to 1.0 us after enable falls.
+* The current still creeps down after that (at ff_hot 0.499 uA at 0.8 to
+* 1.0 us, 0.493 uA at 1.2 to 1.4 us), so the figure reads a little high.
 let falls = vector(4)
 let falls[0] = fall0
 let falls[1] = fall1
@@ -93,7 +95,7 @@ foreach phase a1 a2 b1 b2
   let window = 0
   while window < 4
     let before = falls[window] - 2n
-    let quiet_from = falls[window] + 1.0u
+    let quiet_from = falls[window] + 0.6u
     let quiet_to = falls[window] + hold
     meas tran level find v(xdut.{$phase}) at=$&before
     * the phases swing rail to rail on VDDD, at least 1.08 V

@@ -20,7 +20,7 @@ the clock.
 
 A StrongARM comparator decides as phi1 ends, and a 1-bit capacitive DAC feeds
 the decision back two samples later on the same path. A PRBS31 dither from
-the sequencer shifts the comparator's trip point by about 2% of the peak loop
+the sequencer shifts the comparator's trip point by about 4% of the peak loop
 state either way, which breaks up the patterns that each path would otherwise
 settle into. A four-phase non-overlapping generator makes the switch phases
 from CLK, the bias takes a 10 uA reference current and has a power-down
@@ -53,7 +53,7 @@ VALID          output     high once DOUT is valid after enable
 3. Operating conditions
 -----------------------
 
-Every figure of this datasheet holds over the conditions below.
+The figures of this datasheet are given over the conditions below.
 
 =====================  ============  ============  ============  ======
 Parameter              Minimum       Typical       Maximum       Unit
@@ -79,52 +79,66 @@ source column says how the figure was made. "Model" is the behavioural model
 with parameters from block simulations at the same corner, "transistors" is
 a simulation of the circuit with the extracted OTA and the other blocks from
 their schematics with estimated wire loads, and "schematic" is a block bench
-without the OTA. "CI" in the run column is the run of ``.ci/run`` in a fresh clone
-on the commit "Model runner takes the dither scale from the model's own peak
-state" (its ``signoff run signoff/guarel.toml``). "Sweeps" is ``make sweeps`` on the
-commit "Merge branch 'work-leak'", whose circuits and model benches are the
-same (``doc/sweeps.rst``). The typical value is the one at tt.
+without the OTA. "CI" in the run column is the run of ``.ci/run`` in a fresh
+clone on the commit "Results of the whole-band model, the cascode loops and
+the power-down phases in README and datasheet" (its ``signoff run
+signoff/guarel.toml``). "Sweeps" is ``make sweeps`` and "mismatch" is ``make
+mismatch-settling`` (30 samples at ss_cold), both on the commit "Design note
+of the fourth-order mode on the present circuits", whose circuits and benches
+are those of the CI run (``doc/sweeps.rst``). The typical value is the one at
+tt.
 
 ==============================================  =======  =======  =======  =====  ==========================  ==========
 Parameter                                       Minimum  Typical  Maximum  Unit   Source                      Run
 ==============================================  =======  =======  =======  =====  ==========================  ==========
-SNDR at -6 dBFS, least of 60 runs               46.94    47.16    47.51    dB     model                       CI
-SNDR at -6 dBFS, median of 60 runs              48.41    48.74    48.74    dB     model                       CI
-SNDR at -6 dBFS, tone at exactly 5 MHz          48.68    50.50    51.07    dB     model                       CI
-SNDR at -6 dBFS over 60 mismatch samples        46.54             47.66    dB     model                       CI
-Peak SNDR (at -2 dBFS)                          53.3     54.2     54.2     dB     model                       sweeps
+SNDR at -6 dBFS, least over the band            44.85    45.99    45.99    dB     model                       CI
+SNDR at -6 dBFS, median over the band           48.57    49.15    49.16    dB     model                       CI
+SNDR at -6 dBFS, tone at exactly 5 MHz          48.12    50.41    50.75    dB     model                       CI
+SNDR at -6 dBFS over 60 mismatch samples        44.11             47.16    dB     model                       CI
+Peak SNDR (at -2 dBFS)                          52.7     54.0     54.4     dB     model                       sweeps
 Dynamic range (0 dB SNDR level to 0 dBFS)                34                dB     model                       sweeps
-Path image at -6 dBFS, median of runs           -75.6    -75.6    -74.3    dBFS   model                       CI
-Path image over 60 mismatch samples             -77.8             -73.4    dBFS   model                       CI
-Path gain difference over 60 mismatch samples   0.0001            0.027    %      transistors                 CI
-Round-trip gain of a path                       0.9933   0.9945   0.9961          transistors                 CI
-Carried share into the other path               -0.04    0.08     0.23     %      transistors                 CI
-Swing margin over 60 mismatch samples           158                        mV     model, transistors          CI
-State noise a sample (estimate)                 522      583      650      uV     transistors, ``.noise``     CI
+Path image at -6 dBFS, loudest over the band    -54.5    -54.4    -52.6    dBFS   model                       CI
+Path image at -6 dBFS, median over the band     -75.4    -75.4    -73.9    dBFS   model                       CI
+Path image over 60 mismatch samples, loudest    -58.2             -51.2    dBFS   model                       CI
+Path gain difference over 60 mismatch samples   0.0005            0.029    %      transistors                 CI
+Round-trip loss of the worse path               0.454    0.593    0.687    %      transistors                 CI
+Round-trip loss over 60 mismatch samples        0.469             0.726    %      transistors                 CI
+Carried share into the other path               0.014    0.111    0.241    %      transistors                 CI
+Swing margin over 60 mismatch samples           157                        mV     model, transistors          CI
+State noise a sample (estimate)                 518      578      638      uV     transistors, ``.noise``     CI
 Comparator dither, each way                     13.0     14.5     20.0     mV     schematic                   CI
 Comparator offset over 60 mismatch samples      -8.5              5.0      mV     schematic                   CI
-Tone error at 5.078125 MHz, -6 dBFS             -0.126   -0.052   -0.016   dB     transistors                 CI
-Model less transistor tone at tt                         0.047             dB     model, transistors          CI
-Power at tt                                              0.495             mW     transistors                 CI
-Power-down current, VDDA                                 0.053    0.447    uA     transistors                 CI
+Tone error at 5.078125 MHz, -6 dBFS             -0.140   -0.052   -0.040   dB     transistors                 CI
+Model less transistor tone at tt                         0.021             dB     model, transistors          CI
+Power at tt                                              0.552             mW     transistors                 CI
+Power-down current, VDDA, worst phase           0.007    0.074    0.506    uA     transistors                 CI
 EN to VALID                                     1.475    1.475    1.475    us     transistors                 CI
-Settling error when VALID rises                          1.33     2.48     mV     transistors                 CI
-Integrator settling to 0.1%                     11.84    13.37    18.77    ns     transistors                 CI
-Phase margin, integrating phase                 73.4     79.7     79.9     deg    transistors                 CI
-Common-mode phase margin                        90.6     90.6     96.5     deg    transistors                 CI
-OTA DC gain                                     61.9     65.6     68.6     dB     transistors                 CI
-OTA linear swing, peak differential             546      709      870      mV     transistors                 CI
+Settling error when VALID rises                          1.44     3.25     mV     transistors                 CI
+Integrator settling to 0.1%                     10.04    12.38    17.54    ns     transistors                 CI
+Integrator settling over 30 samples, ss_cold    14.18             21.97    ns     transistors                 mismatch
+Phase margin, integrating phase                 68.9     77.5     78.0     deg    transistors                 CI
+Common-mode phase margin                        92.3     92.3     97.8     deg    transistors                 CI
+Cascode loop phase margin                       65.7     68.5     72.4     deg    transistors                 CI
+Cascode loop unity-gain frequency               136      161      195      MHz    transistors                 CI
+Cascode amplifier headroom over 30 samples      83.2                       mV     schematic                   mismatch
+OTA DC gain                                     61.7     65.3     68.5     dB     transistors                 CI
+OTA linear swing, peak differential             545      711      876      mV     transistors                 CI
 Comparator decision, 1 mV at VDDA/2             0.40     0.68     2.69     ns     schematic                   CI
 ==============================================  =======  =======  =======  =====  ==========================  ==========
 
-The SNDR of a corner is the least over 60 seeded runs of 2^16 samples at
--6 dBFS, 20 coherent odd-bin tones across the band with 3 seeds each,
+The SNDR of a corner is the least over 768 seeded runs of 2^16 samples at
+-6 dBFS, every odd bin of the band from 16129 to 16639 with 3 seeds each,
 Hann-windowed, with the tone's whole lobe as signal and the path image and
-harmonics counted as distortion. A tone at exactly 5 MHz (bin 16384) makes
-each path see a constant input and is given on its own line. The path image
-is the median over the same runs, because the loop's own pattern puts a spur
-on the image bin of a few tones even with matched paths. Offsets are
-untrimmed. The state noise is an estimate from ``.noise`` (section 8).
+harmonics counted as distortion. A mismatch sample takes one seed a tone. The
+specification's 46 dB is not met over the whole band at any corner; the
+worst tones lie near 4.924 and 5.076 MHz, where the loop's own pattern puts
+a spur of -51 to -55 dBFS on the image bin even with matched paths. A tone at
+exactly 5 MHz (bin 16384) makes each path see a constant input and is given
+on its own line. Offsets are untrimmed. The state noise is an estimate from
+``.noise`` (section 8). The settling over mismatch exceeds 20 ns in 2 of the
+30 samples, after the largest step, where the cascode of the steered side has
+cut off and its amplifier recovers slowly. The headroom is the least
+Vds - Vdsat of the cascode amplifiers' devices, read on the schematic OTA.
 
 5. Typical performance curves
 -----------------------------
@@ -142,9 +156,9 @@ in a fixed pattern that a small input cannot move against the round-trip leak
 
 .. image:: plots/sndr_level.png
 
-The SNDR across the band at -6 dBFS stays above 46 dB except at 4.9271 MHz
-at ff_cold (45.5 dB over 3 seeds), a tone that is not among the 20 of the
-SNDR figure.
+Over the band at -6 dBFS the least SNDR of a tone falls under 46 dB at 8
+tones of the five corners (Model sweeps, section 3), the worst 44.8 dB at
+4.9240 MHz at ss_hot.
 
 .. image:: plots/sndr_band.png
 
@@ -190,8 +204,8 @@ The OTA and its common-mode feedback are drawn (``layout/ota.py``), the input
 pair common-centroid over two rows with dummies, the sinks, top sources and
 cascodes interdigitated, the four CMFB capacitors equal and mirrored, and
 the two halves mirror-symmetric inside well and substrate tie rings. The cell
-measures 18,769 um2. It passes the kit's DRC and matches its schematic in
-LVS (44 devices, 17 ports), and every bench simulates its capacitance-only
+measures 20,455 um2. It passes the kit's DRC and matches its schematic in
+LVS (46 devices, 17 ports), and every bench simulates its capacitance-only
 extraction. The other blocks are not drawn yet. The figure below shows the
 drawn OTA.
 

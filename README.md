@@ -40,68 +40,100 @@ patterns that each path, a first-order loop of its own, would settle into.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME, on the commit "Model runner takes the dither scale from the
-model's own peak state" (the last run of section 2.1), which gave the same
-figures as the run on "Co-simulated dither leaves the wrapper 22 ns after the
-edge". Its `signoff run
-signoff/guarel.toml` simulates the drawn OTA from its extraction
-(capacitance only, fingers merged) and every other block from its schematic
-with estimated wire loads. The model rows use the behavioural model
+empty HOME, on the commit "Results of the whole-band model, the cascode loops
+and the power-down phases in README and datasheet" (the last run of section
+2.1). Its `signoff run signoff/guarel.toml` simulates the drawn OTA from its
+extraction (capacitance only, fingers merged) and every other block from its
+schematic with estimated wire loads. The model rows use the behavioural model
 (`model/`) with parameters from block benches that the same run makes at the
 same corner, or in the same mismatch sample, through the extracted OTA. The
-worst value is the one over the five corners, or over the 60 mismatch
-samples (30 each at ss_cold and ss_hot). Both configurations ended SIGNOFF PASS, with the three planted faults of
-`signoff/guarel.toml` and the layout fault of `signoff/ota.toml` caught.
+worst value is the one over the five corners, or over the 60 mismatch samples
+(30 each at ss_cold and ss_hot). The model's SNDR is the least over every odd
+bin of the band (bins 16129 to 16639, 256 coherent tones at -6 dBFS), with 3
+seeds at a corner and one in a mismatch sample. `signoff/guarel.toml` ended
+SIGNOFF OPEN, every failure a row of `signoff/pending`, with its three planted
+faults caught; `signoff/ota.toml` ended SIGNOFF PASS with its layout fault
+caught. Only SIGNOFF PASS is signed off.
 
 | Row | Figure | Limit | Worst value | Source | Status |
 |---|---|---|---|---|---|
 | tone_typical | modulator.tone_error_db | -1 to 1 dB at tt | -0.052 dB | transistors, extracted OTA | met |
-| tone | modulator.tone_error_db | -1.5 to 1.5 dB | -0.126 dB (ss_cold) | transistors, extracted OTA | met |
+| tone | modulator.tone_error_db | -1.5 to 1.5 dB | -0.140 dB (ss_cold) | transistors, extracted OTA | met |
 | wakeup_time | modulator.valid_us | at most 2 us | 1.475 us | transistors, extracted OTA | met |
-| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 2.48 mV (ss_cold) | transistors, extracted OTA | met |
-| power | modulator.power_mw | at most 1.3 mW at tt | 0.495 mW | transistors, extracted OTA | met |
-| settling | integrator.settle_ns | at most 20 ns | 18.77 ns (ss_cold) | transistors, extracted OTA | met |
-| phase_margin | loop.pm_deg | at least 60 deg | 73.4 deg (ss_cold) | transistors, extracted OTA | met |
-| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 90.6 deg (tt) | transistors, extracted OTA | met |
-| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.447 uA (ff_hot) | transistors, extracted OTA | met |
-| sndr | model.sndr_db | at least 46 dB | 46.94 dB (ss_hot) | model | met |
-| agreement | agreement.tone_delta_db | -1 to 1 dB at tt | 0.047 dB | model and transistors | met |
-| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.027% (ss_cold, sample 28) | transistors, extracted OTA | met |
-| mismatch_sndr | mismatch.sndr_db | at least 46 dB | 46.54 dB (ss_cold, sample 23) | model | met |
-| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 157.6 mV (ss_hot, sample 28) | model | met |
+| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 3.25 mV (ss_cold) | transistors, extracted OTA | met |
+| power | modulator.power_mw | at most 1.3 mW at tt | 0.552 mW | transistors, extracted OTA | met |
+| settling | integrator.settle_ns | at most 20 ns | 17.54 ns (ss_cold) | transistors, extracted OTA | met |
+| phase_margin | loop.pm_deg | at least 60 deg | 68.9 deg (ss_cold) | transistors, extracted OTA | met |
+| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 92.3 deg (tt) | transistors, extracted OTA | met |
+| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.506 uA (ff_hot, phase A1) | transistors, extracted OTA | met |
+| sndr | model.sndr_db | at least 46 dB | 44.85 dB (ss_hot) | model | missed, pending |
+| agreement | agreement.tone_delta_db | -1 to 1 dB at tt | 0.021 dB | model and transistors | met |
+| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.029% (ss_cold, sample 29) | transistors, extracted OTA | met |
+| mismatch_sndr | mismatch.sndr_db | at least 46 dB | 44.11 dB (ss_hot, sample 4) | model | missed, pending |
+| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 156.6 mV (ss_hot, sample 28) | model | met |
 | logic_bench | logic.failures | 0 | 0 | Icarus | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | Icarus | met |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 38.34 ns | OpenROAD, slow and fast | met |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.105 ns | OpenROAD, slow and fast | met |
 | flow_routing | flow.route_violations | 0 | 0 | OpenROAD | met |
 
+The rows `sndr` and `mismatch_sndr` were met on 20 chosen tones (46.94 and
+46.54 dB); over every odd bin of the band they are not. The ideal equations
+of this loop give 43.23 dB over the band and the 1-bit error taken as white
+44.75 dB, and three recorded attempts on the comparator dither reached
+45.48 dB at best (Design failures, section 20), so both rows stay pending with
+their best figures. 48 of the 60 mismatch samples read under 46 dB (44.11 to
+47.16 dB). The fourth-order mode is the remedy, so far in the model only
+(section 3).
+
 The stretch rows gate nothing. `sndr_stretch` (48 dB) is missed at every
-corner, with 46.94 dB (ss_hot) at worst, and `image_stretch` (-66 dBFS) is met with
--73.4 dBFS (ss_cold, sample 16) at worst. The model's noise is an estimate from `.noise`
-(section 8 of the datasheet), and offsets are untrimmed.
+corner, with 44.85 dB (ss_hot) at worst, and `image_stretch` (-66 dBFS) is
+missed in every mismatch sample, with -51.2 dBFS (ss_hot, sample 4) at worst.
+The path image is now the loudest over the band's runs, and the worst tones
+carry a spur of the loop's own pattern on their image bin even with matched
+paths. The model's noise is an estimate from `.noise` (section 8 of the
+datasheet), and offsets are untrimmed.
 
 The project's own rows for the block budgets came from the same run.
 
 | Row | Figure | Limit | Worst value | Status |
 |---|---|---|---|---|
-| loop_bias | loop.cm_error_mv | at most 10 mV | 2.72 mV | met |
-| ota_gain | ota_dc.gain_db | at least 60 dB | 61.9 dB | met |
-| ota_swing | ota_dc.swing_mv | at least 500 mV | 546 mV | met |
-| decision | comparator.decision_ns | at most 3 ns | 2.69 ns | met |
-| phase_gap | phases.gap_min_ns | at least 0.4 ns | 0.506 ns | met |
-| phase_gap_max | phases.gap_max_ns | at most 1.5 ns | 1.35 ns | met |
+| loop_bias | loop.cm_error_mv | at most 10 mV | 3.17 mV (ff_hot) | met |
+| ota_gain | ota_dc.gain_db | at least 60 dB | 61.7 dB (ff_hot) | met |
+| ota_swing | ota_dc.swing_mv | at least 500 mV | 545 mV (ss_hot) | met |
+| round_trip_leak | model.leak_pct | at most 0.7% at ss_hot and ss_cold | 0.687% (ss_hot) | met |
+| cascode_margin | cascode.pm_deg | at least 60 deg | 65.7 deg (ss_cold) | met |
+| decision | comparator.decision_ns | at most 3 ns | 2.69 ns (ss_cold) | met |
+| phase_gap | phases.gap_min_ns | at least 0.4 ns | 0.469 ns (ff_cold) | met |
+| phase_gap_max | phases.gap_max_ns | at most 1.5 ns | 1.40 ns (ss_cold) | met |
+
+The cascode loops are broken at each cascode gate in the integrating phase
+(`benches/cascode.sp`); their unity-gain frequency is 136 to 195 MHz against
+the main loop's closed-loop bandwidth of 122 to 198 MHz. The leak row holds
+the loss that the OTA's 60 dB was budgeted for at the slow corners; over the
+mismatch samples the loss reaches 0.726% (ss_hot, sample 24), which no row
+holds. The planted fault with undersized CF reset switches is caught by that
+row, since `sndr` already misses without it.
 
 The benches print further figures without a row, among them the transfer
 phase (`integrator.settle2_ns`, `loop.pm2_deg`), the model's inputs
-(`model.gain_a`, `gain_b`, `cross_pct`, `k`, `offset_mv`, `dither_mv`,
-`noise_uv`, `ota_swing_mv`), its median SNDR and its SNDR for a tone at
-exactly 5 MHz (`sndr_5mhz_db`), the early-phase lead
+(`model.gain_a`, `gain_b`, `leak_pct`, `cross_pct`, `k`, `offset_mv`,
+`dither_mv`, `noise_uv`, `ota_swing_mv`), its median SNDR, the tone at
+exactly 5 MHz (`sndr_5mhz_db`), the image's median, the current of each
+power-down phase (`powerdown.idda_a1_ua` and so on), the early-phase lead
 (`phases.early_lead_min_ns`, `early_lead_max_ns`, pending) and the
 saturation margins of the OTA (`ota_op`). Benches without a row (`cmfb`,
-`ota_op`, `noise`, `offset`) run only under `signoff sim`; `noise` and
-`offset` also run inside the model's benches. The datasheet
-(`doc/datasheet.rst`) gathers the figures by parameter, and `doc/sweeps.rst`
-records the model's sweeps (`make sweeps`).
+`ota_op`, `noise`, `offset`, `model4`) run only under `signoff sim`; `noise`
+and `offset` also run inside the model's benches. The datasheet
+(`doc/datasheet.rst`) gathers the figures by parameter, `doc/sweeps.rst`
+records the model's sweeps (`make sweeps`), and `doc/fourth_order.rst` the
+cascade's model.
+
+`make mismatch-settling` (outside CI) ran the integrator and `ota_op` over the
+30 mismatch samples at ss_cold on the same circuits. Settling took 14.18 to
+21.97 ns, over 20 ns in samples 28 and 24 (pending `settling_mismatch`), and
+the cascode amplifiers kept at least 83.2 mV of Vds - Vdsat with 22.5 to
+22.9 dB of gain.
 
 ### 2.1 Simulation cost
 
@@ -126,7 +158,9 @@ empty HOME on this machine (8 cores).
 | "Trial phase generator taken out" (circuits before the model and dither) | 7,954 s | 1,037 s |
 | "Pending list after the model, dither and leak work" (failed, see below) | 8,837 s | 1,343 s |
 | "Co-simulated dither leaves the wrapper 22 ns after the edge" | 9,268 s | 1,409 s |
-| "Model runner takes the dither scale from the model's own peak state" (present) | 8,017 s | 1,232 s |
+| "Model runner takes the dither scale from the model's own peak state" | 8,017 s | 1,232 s |
+| "Mismatch record runs both benches before failing" (whole-band model, cascode loops, power-down phases) | 12,441 s | 2,035 s |
+| "Results of the whole-band model, the cascode loops and the power-down phases in README and datasheet" (present) | CICPU s | CIWALL s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
@@ -148,6 +182,24 @@ and gave the same figures; their totals, 9,268 s and 8,017 s, are under the
 10,000 s that keeps a 2-core machine inside the 120 minutes of CI, about 77
 minutes of simulation on two cores at the larger.
 
+The run on "Mismatch record runs both benches before failing" took 12,441 s
+and 34 minutes, over both the 10,000 s of the plan and the 30 minutes of
+wall time. From the times of its run folders, the 60 mismatch runs took
+about 6,800 s (113 s a sample, of which the round trip of both paths 77 s and
+the model over the whole band 4 s), the five whole-circuit runs 2,230 s, the
+power-down runs from four phases 725 s, the model bench 550 s, the agreement
+bench 545 s and the integrator 500 s. The same mismatch sample took 90 s of
+CPU on the circuits of "README, datasheet and pending list name the last CI
+run" and 92 s on the present ones when four runs shared the machine, so most
+of the growth against the earlier runs comes from the machine under a full
+load, not from the circuits. Two cuts followed: the power-down bench averages
+0.6 to 1.0 us after enable falls instead of 1.0 to 1.4 us, and the leak row
+that catches the planted CF fault runs at the two slow corners, where the
+plan budgets the leak. The tests now run beside the sign-off runs. A later
+reset release in the mismatch deck (775 ns instead of 1025 ns) saved 5% of
+its time and moved the path difference of four ss_cold samples by up to
+0.036%, and a 2 ns step limit saved nothing, so neither was taken.
+
 ## 3. Use
 
 Two commands do all of the set-up (Python packages, the compiled sequencer).
@@ -155,7 +207,7 @@ Two commands do all of the set-up (Python packages, the compiled sequencer).
 | Command | What it does |
 |---|---|
 | `make modulator` | runs the whole macro on transistors at the typical corner and prints its figures |
-| `make check` | runs the tests, draws and extracts the OTA, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | draws and extracts the OTA, runs the tests beside `signoff run` on every configuration in `signoff/`, then prints the tests' report and `signoff/pending` |
 
 `make check` is what continuous integration runs (`.ci/run`). `make layout`
 draws the OTA (`build/gds/ota.gds`), `make pex` extracts it, and
@@ -190,11 +242,13 @@ The OTA and its CMFB are drawn by `layout/ota.py` (picture in
 `doc/ota_layout.png`, made by `layout/plot_ota.py`): the input pair
 common-centroid over two rows with dummies, the sinks, top sources and
 cascodes interdigitated, the four CMFB capacitors equal and mirrored, and the
-two halves mirror-symmetric inside well and substrate tie rings. The run
-`signoff run signoff/ota.toml` on the committed tree gave SIGNOFF PASS: no DRC
-error, 44 devices and 17 ports matched, 18,769 um2, 947 fF of wiring, a least
-phase margin of 73.6 degrees on the extracted OTA, and the planted layout
-fault (drains of MICN on the wrong fold node) caught by LVS.
+two halves mirror-symmetric inside well and substrate tie rings. The tail
+of 200 uA (80 fingers), the 15 sink units and the two power-down clamps of
+the cascode gates are drawn. In the run of section 2, `signoff run
+signoff/ota.toml` gave SIGNOFF PASS: no DRC error, 46 devices and 17 ports
+matched, 20,455 um2, 1,020 fF of wiring, a least phase margin of 68.9
+degrees on the extracted OTA (ss_cold), and the planted layout fault (drains
+of MICN on the wrong fold node) caught by LVS.
 
 ## 5. Files
 
