@@ -160,7 +160,6 @@ empty HOME on this machine (8 cores).
 | "Co-simulated dither leaves the wrapper 22 ns after the edge" | 9,268 s | 1,409 s |
 | "Model runner takes the dither scale from the model's own peak state" | 8,017 s | 1,232 s |
 | "Mismatch record runs both benches before failing" (whole-band model, cascode loops, power-down phases) | 12,441 s | 2,035 s |
-| "Results of the whole-band model, the cascode loops and the power-down phases in README and datasheet" (present) | CICPU s | CIWALL s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
