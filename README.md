@@ -160,6 +160,7 @@ empty HOME on this machine (8 cores).
 | "Co-simulated dither leaves the wrapper 22 ns after the edge" | 9,268 s | 1,409 s |
 | "Model runner takes the dither scale from the model's own peak state" | 8,017 s | 1,232 s |
 | "Mismatch record runs both benches before failing" (whole-band model, cascode loops, power-down phases) | 12,441 s | 2,035 s |
+| "Results of the whole-band model, the cascode loops and the power-down phases in README and datasheet" (present) | 10,255 s | 1,383 s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
@@ -198,6 +199,17 @@ plan budgets the leak. The tests now run beside the sign-off runs. A later
 reset release in the mismatch deck (775 ns instead of 1025 ns) saved 5% of
 its time and moved the path difference of four ss_cold samples by up to
 0.036%, and a 2 ns step limit saved nothing, so neither was taken.
+
+The run on "Results of the whole-band model, the cascode loops and the
+power-down phases in README and datasheet" took 10,255 s and 23 minutes. Its
+mismatch runs took about 5,600 s, the whole-circuit runs 2,030 s and the
+power-down runs 670 s, from the times of their run folders, and its planted
+faults 96 s of wall time instead of 363 s. It gave the figures of the run
+before it, but for the power-down current and the leak row, which now runs
+at two corners. The total is within the 12,000 s and 30 minutes that keep a
+2-core machine inside CI's 120 minutes, but 2.5% over the 10,000 s that the
+plan gives the second-order macro (pending `ci_cpu`), and the same netlists
+took 12,441 s and 10,255 s in two runs on this machine.
 
 ## 3. Use
 
