@@ -48,23 +48,33 @@ def lobe(centre):
     return np.arange(centre - LOBE, centre + LOBE + 1)
 
 
-def check(samples, tone_bin):
-    """The samples as a float array, after the checks the method needs."""
+def integer_bin(tone_bin):
     if isinstance(tone_bin, bool) or not isinstance(tone_bin, numbers.Integral):
         raise SpectrumError(f"tone bin {tone_bin!r} is not an integer")
+    return tone_bin
+
+
+def finite_row(values, what, size=None):
+    """values as one row of finite floats, of the given size where one is given."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise SpectrumError(f"the {what} are not numbers") from None
+    if values.ndim != 1:
+        raise SpectrumError(f"expected one row of {what}, got shape {values.shape}")
+    if size is not None and values.size != size:
+        raise SpectrumError(f"expected {size} {what}, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise SpectrumError(f"the {what} are not all finite")
+    return values
+
+
+def check(samples, tone_bin):
+    """The samples as a float array, after the checks the method needs."""
+    integer_bin(tone_bin)
     if not BAND_FIRST <= tone_bin <= BAND_LAST:
         raise SpectrumError(f"tone bin {tone_bin} lies outside the band, bins {BAND_FIRST} to {BAND_LAST}")
-    try:
-        samples = np.asarray(samples, dtype=float)
-    except (TypeError, ValueError):
-        raise SpectrumError("the samples are not numbers") from None
-    if samples.ndim != 1:
-        raise SpectrumError(f"expected one row of samples, got shape {samples.shape}")
-    if samples.size != POINTS:
-        raise SpectrumError(f"expected {POINTS} samples, got {samples.size}")
-    if not np.all(np.isfinite(samples)):
-        raise SpectrumError("the samples are not all finite")
-    return samples
+    return finite_row(samples, "samples", POINTS)
 
 
 def power_spectrum(samples):
@@ -106,18 +116,10 @@ def tone_error_db(bits, amplitude, tone_bin):
     The record holds a whole number of tone cycles and takes no window, so
     the tone is bin tone_bin of its DFT alone.
     """
-    if isinstance(tone_bin, bool) or not isinstance(tone_bin, numbers.Integral):
-        raise SpectrumError(f"tone bin {tone_bin!r} is not an integer")
-    try:
-        bits = np.asarray(bits, dtype=float)
-    except (TypeError, ValueError):
-        raise SpectrumError("the bits are not numbers") from None
-    if bits.ndim != 1:
-        raise SpectrumError(f"expected one row of bits, got shape {bits.shape}")
+    integer_bin(tone_bin)
+    bits = finite_row(bits, "bits")
     if not 0 < tone_bin < bits.size / 2:
         raise SpectrumError(f"tone bin {tone_bin} is not between 0 and half of {bits.size} points")
-    if not np.all(np.isfinite(bits)):
-        raise SpectrumError("the bits are not all finite")
     if isinstance(amplitude, bool) or not isinstance(amplitude, numbers.Real) \
             or not (math.isfinite(amplitude) and amplitude > 0):
         raise SpectrumError(f"amplitude {amplitude!r} is not a positive number")
