@@ -411,10 +411,13 @@ fresh-clone CI run. The table lists each finding with its fix and its cover.
      - Its cost was measured instead of a third generator. A copy of the
        generator with the delaying pull-down at 1.05 um put the lead at
        0.60 ns at ss_hot, and one at 1.55 um put it at 0.306 ns at ff_cold.
-       Against the lead as it stands, integrator settling moved by 0.17 ns
-       at ss_hot and 0.05 ns at ff_cold, the round-trip gains by 0.004% and
-       0.007%, the carried share by 0.001% and 0.003%, and the tone error
-       not at all, since the bitstreams were the same.
+       Against the lead of that generator, before the drivers of A1 and B1
+       were doubled (Design failures, section 22), integrator settling moved
+       by 0.17 ns at ss_hot and 0.05 ns at ff_cold, the round-trip gains by
+       0.004% and 0.007%, the carried share by 0.001% and 0.003%, and the
+       tone error not at all, since the bitstreams were the same. With the
+       doubled drivers the lead reaches 0.84 ns at ss_hot, which was not
+       costed again.
      - figures ``phases.early_lead_min_ns`` and ``early_lead_max_ns``;
        pending row ``early_lead`` with the cost
 

@@ -160,7 +160,8 @@ empty HOME on this machine (8 cores).
 | "Co-simulated dither leaves the wrapper 22 ns after the edge" | 9,268 s | 1,409 s |
 | "Model runner takes the dither scale from the model's own peak state" | 8,017 s | 1,232 s |
 | "Mismatch record runs both benches before failing" (whole-band model, cascode loops, power-down phases) | 12,441 s | 2,035 s |
-| "Results of the whole-band model, the cascode loops and the power-down phases in README and datasheet" (present) | 10,255 s | 1,383 s |
+| "Results of the whole-band model, the cascode loops and the power-down phases in README and datasheet" | 10,255 s | 1,383 s |
+| "Spectrum checks of the band records and of the short tone record share their bin and row checks" | 9,912 s | 1,338 s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
@@ -208,8 +209,10 @@ faults 96 s of wall time instead of 363 s. It gave the figures of the run
 before it, but for the power-down current and the leak row, which now runs
 at two corners. The total is within the 12,000 s and 30 minutes that keep a
 2-core machine inside CI's 120 minutes, but 2.5% over the 10,000 s that the
-plan gives the second-order macro (pending `ci_cpu`), and the same netlists
-took 12,441 s and 10,255 s in two runs on this machine.
+plan gives the second-order macro (pending `ci_cpu`). The next run, on the
+same netlists and benches with a change to the spectrum code's input checks
+only, gave the same figures in 9,912 s and 22 minutes, so the 10,000 s is met
+in one of two runs and holds no margin.
 
 ## 3. Use
 
