@@ -375,10 +375,11 @@ fresh-clone CI run. The table lists each finding with its fix and its cover.
        (``benches/cascode.sp``): 65.7 to 72.4 degrees at 136 to 195 MHz. The
        tail was not theirs. Runs with ideal switches traced it to the
        storage pairs' read switches at VCMO, now twice as wide, with the
-       OTA's tail raised to 200 uA (Design failures, section 21). Settling at
-       ss_cold is 17.54 ns. The 15 ns aimed at was not reached, because the
-       cascode of the steered side cuts off on the largest steps and its
-       amplifier recovers in about 4 ns.
+       OTA's tail raised to 200 uA (Design failures, section 21), and to the
+       CF output switches' pmos in weak inversion near a 0.7 V output, now in
+       their own well on the output (section 24). Settling at ss_cold is
+       15.03 ns; the rest is the cascode of the steered side, cut off on the
+       largest steps, whose amplifier recovers in about 4 ns.
      - row ``cascode_phase_margin`` at every corner; row ``settling``
    * - R22
      - moderate
@@ -400,10 +401,9 @@ fresh-clone CI run. The table lists each finding with its fix and its cover.
      - Settling and the cascode amplifiers' operating point were never run
        over mismatch.
      - ``make mismatch-settling`` runs both over the 30 samples at ss_cold.
-       Settling took 14.18 to 21.97 ns, over 20 ns in two samples, and the
-       cascode amplifiers kept at least 83.2 mV of headroom.
-     - the datasheet's mismatch figures (section 4); pending row
-       ``settling_mismatch``
+       Settling took 14.26 to 17.15 ns, and the cascode amplifiers kept at
+       least 83.2 mV of headroom (Design failures, section 24).
+     - the datasheet's mismatch figures (section 4)
    * - R25
      - moderate
      - The early-phase lead is 0.28 ns at ff_cold and 0.74 ns at ss_hot

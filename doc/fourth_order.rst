@@ -99,8 +99,8 @@ ff_hot, was read as the recovery.
 ----------
 
 The bench was run at each corner with ``signoff sim signoff/guarel.toml model4
---corner C``, on the circuits of the commit "Storage-pair read switches twice
-the write switches' size", which gave the figures below. The margin is the least of the two
+--corner C``, on the circuits of the commit "CF output switches in their own well on
+the output", which gave the figures below. The margin is the least of the two
 resonators, and the CPU time is that of the whole bench (block benches and
 model) as it prints it.
 
@@ -108,21 +108,21 @@ model) as it prints it.
 Corner   SNDR   Median  DR     V1      V2      Swing  Margin  Recovery  Change  Noise   CPU
          dB     dB      dB     mV      mV      mV     mV      samples   dB      uV      s
 =======  =====  ======  =====  ======  ======  =====  ======  ========  ======  ======  ====
-tt       60.01  60.75   66.08  433.9   429.6   711.1  277.2   11        -0.61   1448    190
-ss_cold  59.03  59.83   65.13  463.2   454.3   624.1  160.9   9         -0.59   1618    187
-ss_hot   59.15  60.02   65.12  437.3   423.0   544.8  107.5   7         -0.48   1597    182
-ff_hot   59.20  59.92   65.16  450.6   446.5   803.9  353.2   12        -0.54   1601    201
-ff_cold  60.77  61.51   66.85  440.5   443.4   876.1  432.8   16        -0.72   1297    203
+tt       60.11  60.95   66.20  435.8   433.2   711.1  275.3   11        -0.55   1411    176
+ss_cold  59.29  60.13   65.26  462.1   454.4   624.1  161.9   9         -0.58   1558    177
+ss_hot   59.43  60.22   65.33  431.2   424.4   544.8  113.6   9         -0.59   1558    176
+ff_hot   59.20  60.04   65.38  455.4   450.1   803.9  348.5   11        -0.63   1573    167
+ff_cold  60.85  61.68   66.94  451.8   446.8   876.1  424.4   24        -0.64   1265    180
 =======  =====  ======  =====  ======  ======  =====  ======  ========  ======  ======  ====
 
 Noise is resonator 1's input-referred noise a sample, and change is the least,
 over the band's tones, of the SNDR after overload less the undisturbed SNDR. The
 mode's own limits are 62 dB of least SNDR, 66 dB of dynamic range, a swing
 margin of at least 0 and a recovery within 500 samples. With today's noise the
-cascade misses the SNDR limit at every corner (59.03 dB at ss_cold) and the
-dynamic range at every corner but tt and ff_cold (65.12 dB at ss_hot). Swing and
-overload are met at every corner. Each bench took about 3 to 3.5 minutes of
-wall time.
+cascade misses the SNDR limit at every corner (59.20 dB at ff_hot) and the
+dynamic range at every corner but tt and ff_cold (65.26 dB at ss_cold). Swing and
+overload are met at every corner. The five benches ran side by side, one
+thread each, in about 3 minutes of wall time.
 
 4. Noise of resonator 1
 -----------------------
@@ -155,7 +155,10 @@ gave 62.30, 61.86 and 61.66 dB, so ff_hot needs at most 1.05 mV, with 68.1
 to 68.7 dB of dynamic range. Resonator 1 is therefore sized for 1.05 mV at
 ff_hot. Today ss_cold is 1% noisier than ff_hot and was not studied apart. The goal of 0.85 mV leaves about 1.3 dB of margin.
 
-The noise bench splits today's state noise into the OTA and switch noise of
+The estimates of this section and the next were made on the circuits before
+the CF output switches were given their own well (Design failures, section
+24), whose input-referred noise at ff_hot was 1.8% higher; they were not
+redone. The noise bench splits the state noise into the OTA and switch noise of
 phi1, frozen on the state, and the kT/C noise sampled onto Ci and onto the
 DAC capacitor in phi2. Referred to the input, the parts are as follows.
 

@@ -130,10 +130,10 @@ records the model's sweeps (`make sweeps`), and `doc/fourth_order.rst` the
 cascade's model.
 
 `make mismatch-settling` (outside CI) ran the integrator and `ota_op` over the
-30 mismatch samples at ss_cold on the same circuits. Settling took 14.18 to
-21.97 ns, over 20 ns in samples 28 and 24 (pending `settling_mismatch`), and
-the cascode amplifiers kept at least 83.2 mV of Vds - Vdsat with 22.5 to
-22.9 dB of gain.
+30 mismatch samples at ss_cold on the circuits of the commit "CF output
+switches in their own well on the output". Settling took 14.26 to 17.15 ns
+(worst sample 21), and the cascode amplifiers kept at least 83.2 mV of
+Vds - Vdsat (sample 27) with 22.5 to 22.9 dB of gain.
 
 ### 2.1 Simulation cost
 
