@@ -67,8 +67,11 @@ CCMPN OUTN 0 20f
 save v(P1) v(P2) v(A1) v(OUTP) v(OUTN)
 * A 1 ns step limit and trtol 14 read four samples at ss_cold within 0.016% of
 * a 0.2 ns limit and the default trtol, the worst of them within 0.001%, with
-* 40% fewer time points. The row allows 0.3%.
-option trtol=14
+* 40% fewer time points. The row allows 0.3%. Reltol 3e-4 in place of the
+* project's 1e-4 moved the path difference of samples 1 and 2 at ss_cold and
+* ss_hot by up to 0.011% and the leak by up to 0.009%, for 10 to 19% less CPU;
+* 1e-3 moved them by up to 0.041% and 0.096% and was not taken.
+option trtol=14 reltol=3e-4
 tran 0.05n $&stop 0 1n uic
 let p1 = v(P1)
 let p2 = v(P2)

@@ -648,3 +648,41 @@ The planted fault on the CF reset switches had been checked at 4u/8u. With
 the new output switches that size gives 0.651% of leak at ss_hot, under the
 0.7% row, so it is no longer caught; 2u/4u gave 0.709%, too near the row to
 stand as a test. The planted fault now makes them 1u/2u, which gives 2.59%.
+
+25. CI over its CPU budget on a slower machine
+----------------------------------------------
+
+The run of ``.ci/run`` on the commit "CF output switches in their own well on
+the output" took 12,721 s of CPU and 1,709 s of wall time, over the
+12,000 s that keep a 2-core machine inside CI's 120 minutes. The run before
+it, on nearly the same netlists, took 8,908 s on the machine of the earlier
+runs. Every bench grew alike: from the times of the run folders, the 60
+mismatch samples took about 6,900 s (4,900 s before), the five whole-circuit
+runs 2,610 s (1,790 s) and the integrator 534 s (404 s). The integrator at
+ss_cold took 83 s of CPU alone on this machine, with the former and the
+present circuits alike (82.3 and 83.4 s), and 117 s inside CI, so the growth
+is the machine under a full load, not the circuits. Time points were cut
+where the figures hold, on samples 1 and 2 at ss_cold and ss_hot with
+``signoff sim``:
+
+==========================================  =========================  ===========
+Trial                                       Figures moved              CPU
+==========================================  =========================  ===========
+whole-circuit run, trtol 14 (xtrtol 14)     tone 0.013 dB at tt;       -19% at tt
+                                            "timestep too small" at
+                                            13.6 us at ss_cold
+mismatch path deck, reltol 1e-3             path difference 0.041%,    -36%
+                                            leak 0.096%
+mismatch path deck, reltol 3e-4             path difference 0.011%,    -10 to -19%
+                                            leak 0.009%
+integrator, 0.5 ns step limit               settle_ns 15.03 to 15.19   none
+offset deck, 1 ns step limit                none                       about -5 s
+                                                                       a sample
+==========================================  =========================  ===========
+
+The mismatch path deck now runs at reltol 3e-4, within the 0.016% that its
+trtol was allowed, and the offset deck at a 1 ns step limit. The others were
+not taken. About half of the path deck's time points fall in the 1 us before
+the reset is released, where the common modes wake up (entry 14); that wait
+is the remaining lever, through the CMFB's refresh capacitors, and was not
+tried here.
