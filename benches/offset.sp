@@ -66,8 +66,7 @@ while run < 2
     alterparam ditp_low = 0
   end
   reset
-  * a 1 ns step limit gave the same trip points as 0.2 ns in four samples
-  tran 0.1n $&tlast 0 1n
+  tran 0.1n $&tlast 0 0.2n
 
   * -- decisions -------------------------------------------------------------
   * Each decision is read 14 ns after its edge and printed with the level

@@ -676,13 +676,18 @@ mismatch path deck, reltol 1e-3             path difference 0.041%,    -36%
 mismatch path deck, reltol 3e-4             path difference 0.011%,    -10 to -19%
                                             leak 0.009%
 integrator, 0.5 ns step limit               settle_ns 15.03 to 15.19   none
-offset deck, 1 ns step limit                none                       about -5 s
-                                                                       a sample
+offset deck, 1 ns step limit                none in four samples;      about -5 s
+                                            "timestep too small" in    a sample
+                                            ss_cold sample 18 in CI
 ==========================================  =========================  ===========
 
-The mismatch path deck now runs at reltol 3e-4, within the 0.016% that its
-trtol was allowed, and the offset deck at a 1 ns step limit. The others were
-not taken. About half of the path deck's time points fall in the 1 us before
+The run of ``.ci/run`` on the commit "Mismatch path deck at reltol 3e-4 and
+offset deck at a 1 ns step, for CI's CPU budget" took 9,516 s of CPU and
+1,273 s of wall time, but the offset deck stopped with "timestep too small"
+at the comparator's clock node in ss_cold sample 18, so the mismatch rows had
+no value there and the run failed. The offset deck is back at its 0.2 ns
+limit. The mismatch path deck keeps reltol 3e-4, within the 0.016% that its
+trtol was allowed. The others were not taken. About half of the path deck's time points fall in the 1 us before
 the reset is released, where the common modes wake up (entry 14); that wait
 is the remaining lever, through the CMFB's refresh capacitors, and was not
 tried here.
