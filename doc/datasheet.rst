@@ -80,46 +80,47 @@ with parameters from block simulations at the same corner, "transistors" is
 a simulation of the circuit with the extracted OTA and the other blocks from
 their schematics with estimated wire loads, and "schematic" is a block bench
 without the OTA. "CI" in the run column is the run of ``.ci/run`` in a fresh
-clone on the commit "Results of the whole-band model, the cascode loops and
-the power-down phases in README and datasheet" (its ``signoff run
-signoff/guarel.toml``). "Sweeps" is ``make sweeps`` and "mismatch" is ``make
-mismatch-settling`` (30 samples at ss_cold), both on the commit "Design note
-of the fourth-order mode on the present circuits", whose circuits and benches
-are those of the CI run (``doc/sweeps.rst``). The typical value is the one at
-tt.
+clone on the commit "Offset deck back to its 0.2 ns step limit" (its
+``signoff run signoff/guarel.toml``). "Mismatch" is ``make
+mismatch-settling`` (30 samples at ss_cold) on the circuits of the commit "CF
+output switches in their own well on the output", which are those of the CI
+run. "Sweeps" is ``make sweeps`` on the commit "Design note of the
+fourth-order mode on the present circuits", before the CF output switches
+were given their own well (Design failures, section 24), and was not run
+again (``doc/sweeps.rst``). The typical value is the one at tt.
 
 ==============================================  =======  =======  =======  =====  ==========================  ==========
 Parameter                                       Minimum  Typical  Maximum  Unit   Source                      Run
 ==============================================  =======  =======  =======  =====  ==========================  ==========
-SNDR at -6 dBFS, least over the band            44.85    45.99    45.99    dB     model                       CI
-SNDR at -6 dBFS, median over the band           48.57    49.15    49.16    dB     model                       CI
-SNDR at -6 dBFS, tone at exactly 5 MHz          48.12    50.41    50.75    dB     model                       CI
-SNDR at -6 dBFS over 60 mismatch samples        44.11             47.16    dB     model                       CI
+SNDR at -6 dBFS, least over the band            44.29    44.29    45.69    dB     model                       CI
+SNDR at -6 dBFS, median over the band           48.60    49.14    49.19    dB     model                       CI
+SNDR at -6 dBFS, tone at exactly 5 MHz          47.96    49.76    50.33    dB     model                       CI
+SNDR at -6 dBFS over 60 mismatch samples        44.07             47.12    dB     model                       CI
 Peak SNDR (at -2 dBFS)                          52.7     54.0     54.4     dB     model                       sweeps
 Dynamic range (0 dB SNDR level to 0 dBFS)                34                dB     model                       sweeps
-Path image at -6 dBFS, loudest over the band    -54.5    -54.4    -52.6    dBFS   model                       CI
-Path image at -6 dBFS, median over the band     -75.4    -75.4    -73.9    dBFS   model                       CI
-Path image over 60 mismatch samples, loudest    -58.2             -51.2    dBFS   model                       CI
-Path gain difference over 60 mismatch samples   0.0005            0.029    %      transistors                 CI
-Round-trip loss of the worse path               0.454    0.593    0.687    %      transistors                 CI
-Round-trip loss over 60 mismatch samples        0.469             0.726    %      transistors                 CI
-Carried share into the other path               0.014    0.111    0.241    %      transistors                 CI
-Swing margin over 60 mismatch samples           157                        mV     model, transistors          CI
-State noise a sample (estimate)                 518      578      638      uV     transistors, ``.noise``     CI
+Path image at -6 dBFS, loudest over the band    -54.4    -51.7    -51.7    dBFS   model                       CI
+Path image at -6 dBFS, median over the band     -75.5    -75.4    -74.1    dBFS   model                       CI
+Path image over 60 mismatch samples, loudest    -58.4             -51.2    dBFS   model                       CI
+Path gain difference over 60 mismatch samples   0.00002           0.046    %      transistors                 CI
+Round-trip loss of the worse path               0.326    0.490    0.616    %      transistors                 CI
+Round-trip loss over 60 mismatch samples        0.434             0.651    %      transistors                 CI
+Carried share into the other path               0.002    0.098    0.219    %      transistors                 CI
+Swing margin over 60 mismatch samples           156                        mV     model, transistors          CI
+State noise a sample (estimate)                 505      563      626      uV     transistors, ``.noise``     CI
 Comparator dither, each way                     13.0     14.5     20.0     mV     schematic                   CI
 Comparator offset over 60 mismatch samples      -8.5              5.0      mV     schematic                   CI
-Tone error at 5.078125 MHz, -6 dBFS             -0.140   -0.052   -0.040   dB     transistors                 CI
-Model less transistor tone at tt                         0.021             dB     model, transistors          CI
+Tone error at 5.078125 MHz, -6 dBFS             -0.140   -0.052   -0.016   dB     transistors                 CI
+Model less transistor tone at tt                         0.047             dB     model, transistors          CI
 Power at tt                                              0.552             mW     transistors                 CI
-Power-down current, VDDA, worst phase           0.007    0.074    0.506    uA     transistors                 CI
+Power-down current, VDDA, worst phase           0.007    0.074    0.504    uA     transistors                 CI
 EN to VALID                                     1.475    1.475    1.475    us     transistors                 CI
-Settling error when VALID rises                          1.44     3.25     mV     transistors                 CI
-Integrator settling to 0.1%                     10.04    12.38    17.54    ns     transistors                 CI
-Integrator settling over 30 samples, ss_cold    14.18             21.97    ns     transistors                 mismatch
-Phase margin, integrating phase                 68.9     77.5     78.0     deg    transistors                 CI
-Common-mode phase margin                        92.3     92.3     97.8     deg    transistors                 CI
-Cascode loop phase margin                       65.7     68.5     72.4     deg    transistors                 CI
-Cascode loop unity-gain frequency               136      161      195      MHz    transistors                 CI
+Settling error when VALID rises                          1.45     3.00     mV     transistors                 CI
+Integrator settling to 0.1%                     10.28    12.85    15.03    ns     transistors                 CI
+Integrator settling over 30 samples, ss_cold    14.26             17.15    ns     transistors                 mismatch
+Phase margin, integrating phase                 69.8     78.5     78.8     deg    transistors                 CI
+Common-mode phase margin                        92.4     92.4     97.3     deg    transistors                 CI
+Cascode loop phase margin                       66.0     68.7     72.6     deg    transistors                 CI
+Cascode loop unity-gain frequency               135      161      194      MHz    transistors                 CI
 Cascode amplifier headroom over 30 samples      83.2                       mV     schematic                   mismatch
 OTA DC gain                                     61.7     65.3     68.5     dB     transistors                 CI
 OTA linear swing, peak differential             545      711      876      mV     transistors                 CI
@@ -135,17 +136,19 @@ worst tones lie near 4.924 and 5.076 MHz, where the loop's own pattern puts
 a spur of -51 to -55 dBFS on the image bin even with matched paths. A tone at
 exactly 5 MHz (bin 16384) makes each path see a constant input and is given
 on its own line. Offsets are untrimmed. The state noise is an estimate from
-``.noise`` (section 8). The settling over mismatch exceeds 20 ns in 2 of the
-30 samples, after the largest step, where the cascode of the steered side has
-cut off and its amplifier recovers slowly. The headroom is the least
+``.noise`` (section 8). The settling over mismatch is at most 17.15 ns
+(sample 21), after the largest step, where the cascode of the steered side
+has cut off and its amplifier recovers in about 4 ns. The headroom is the least
 Vds - Vdsat of the cascode amplifiers' devices, read on the schematic OTA.
 
 5. Typical performance curves
 -----------------------------
 
 The curves below are drawn by ``scripts/datasheet_plots.py`` (``make
-plots``) from ``make sweeps`` and from the ``spec/values.csv`` of the run
-named in section 4. Each SNDR point of the sweeps is the least over 3 seeds.
+plots``) from ``make sweeps`` and from the ``spec/values.csv`` of an earlier
+CI run, both before the CF output switches were given their own well (Design
+failures, section 24); they were not drawn again for the run of section 4.
+Each SNDR point of the sweeps is the least over 3 seeds.
 The spectrum is the model's output at -6 dBFS and 5.0778 MHz at tt.
 
 .. image:: plots/spectrum.png
@@ -192,7 +195,7 @@ EN falls                 any            PD and RST high at once, VALID low, no c
 
 At 20 MHz VALID rose 1.475 us after EN at every corner in the whole-circuit
 runs, and the bias voltages and the output common mode were then within
-2.48 mV of their final values (section 4).
+3.00 mV of their final values (section 4).
 The logic is checked by a self-checking testbench against a reference model
 and by a reset test from unknown registers, both in Icarus Verilog, and goes
 through the stock OpenROAD flow for IHP SG13G2 at the slow and fast corners.

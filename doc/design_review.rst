@@ -372,7 +372,7 @@ fresh-clone CI run. The table lists each finding with its fix and its cover.
      - The regulated cascodes' stability was not shown, and the integrator
        at ss_cold settled on a slow tail (18.77 of 20 ns).
      - A bench breaks each cascode loop at its gate in the integrating phase
-       (``benches/cascode.sp``): 65.7 to 72.4 degrees at 136 to 195 MHz. The
+       (``benches/cascode.sp``): 66.0 to 72.6 degrees at 135 to 194 MHz. The
        tail was not theirs. Runs with ideal switches traced it to the
        storage pairs' read switches at VCMO, now twice as wide, with the
        OTA's tail raised to 200 uA (Design failures, section 21), and to the

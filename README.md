@@ -40,9 +40,8 @@ patterns that each path, a first-order loop of its own, would settle into.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME, on the commit "Results of the whole-band model, the cascode loops
-and the power-down phases in README and datasheet" (the last run of section
-2.1). Its `signoff run signoff/guarel.toml` simulates the drawn OTA from its
+empty HOME, on the commit "Offset deck back to its 0.2 ns step limit" (the
+last run of section 2.1). Its `signoff run signoff/guarel.toml` simulates the drawn OTA from its
 extraction (capacitance only, fingers merged) and every other block from its
 schematic with estimated wire loads. The model rows use the behavioural model
 (`model/`) with parameters from block benches that the same run makes at the
@@ -60,17 +59,17 @@ caught. Only SIGNOFF PASS is signed off.
 | tone_typical | modulator.tone_error_db | -1 to 1 dB at tt | -0.052 dB | transistors, extracted OTA | met |
 | tone | modulator.tone_error_db | -1.5 to 1.5 dB | -0.140 dB (ss_cold) | transistors, extracted OTA | met |
 | wakeup_time | modulator.valid_us | at most 2 us | 1.475 us | transistors, extracted OTA | met |
-| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 3.25 mV (ss_cold) | transistors, extracted OTA | met |
+| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 3.00 mV (ss_cold) | transistors, extracted OTA | met |
 | power | modulator.power_mw | at most 1.3 mW at tt | 0.552 mW | transistors, extracted OTA | met |
-| settling | integrator.settle_ns | at most 20 ns | 17.54 ns (ss_cold) | transistors, extracted OTA | met |
-| phase_margin | loop.pm_deg | at least 60 deg | 68.9 deg (ss_cold) | transistors, extracted OTA | met |
-| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 92.3 deg (tt) | transistors, extracted OTA | met |
-| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.506 uA (ff_hot, phase A1) | transistors, extracted OTA | met |
-| sndr | model.sndr_db | at least 46 dB | 44.85 dB (ss_hot) | model | missed, pending |
-| agreement | agreement.tone_delta_db | -1 to 1 dB at tt | 0.021 dB | model and transistors | met |
-| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.029% (ss_cold, sample 29) | transistors, extracted OTA | met |
-| mismatch_sndr | mismatch.sndr_db | at least 46 dB | 44.11 dB (ss_hot, sample 4) | model | missed, pending |
-| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 156.6 mV (ss_hot, sample 28) | model | met |
+| settling | integrator.settle_ns | at most 20 ns | 15.03 ns (ss_cold) | transistors, extracted OTA | met |
+| phase_margin | loop.pm_deg | at least 60 deg | 69.8 deg (ss_cold) | transistors, extracted OTA | met |
+| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 92.4 deg (tt) | transistors, extracted OTA | met |
+| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.504 uA (ff_hot, phase A1) | transistors, extracted OTA | met |
+| sndr | model.sndr_db | at least 46 dB | 44.29 dB (tt) | model | missed, pending |
+| agreement | agreement.tone_delta_db | -1 to 1 dB at tt | 0.047 dB | model and transistors | met |
+| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.046% (ss_cold, sample 28) | transistors, extracted OTA | met |
+| mismatch_sndr | mismatch.sndr_db | at least 46 dB | 44.07 dB (ss_hot, sample 4) | model | missed, pending |
+| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 156.2 mV (ss_hot, sample 28) | model | met |
 | logic_bench | logic.failures | 0 | 0 | Icarus | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | Icarus | met |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 38.34 ns | OpenROAD, slow and fast | met |
@@ -82,12 +81,16 @@ The rows `sndr` and `mismatch_sndr` were met on 20 chosen tones (46.94 and
 of this loop give 43.23 dB over the band and the 1-bit error taken as white
 44.75 dB, and three recorded attempts on the comparator dither reached
 45.48 dB at best (Design failures, section 20), so both rows stay pending with
-their best figures. 48 of the 60 mismatch samples read under 46 dB (44.11 to
-47.16 dB). The fourth-order mode is the remedy, so far in the model only
-(section 3).
+their best figures. 49 of the 60 mismatch samples read under 46 dB (44.07 to
+47.12 dB). The least over the band is the extreme of 768 runs and moves with
+the seeds: the model on this run's parameters with three other sets of three
+seeds (4 to 12) gave 44.29 to 45.32 dB at tt, 44.44 to 45.40 at ss_hot, 44.80
+to 45.57 at ss_cold, 45.37 to 46.06 at ff_hot and 44.30 to 45.66 at ff_cold,
+while the median over the band stayed within 0.1 dB. The fourth-order mode is
+the remedy, so far in the model only (section 3).
 
 The stretch rows gate nothing. `sndr_stretch` (48 dB) is missed at every
-corner, with 44.85 dB (ss_hot) at worst, and `image_stretch` (-66 dBFS) is
+corner, with 44.29 dB (tt) at worst, and `image_stretch` (-66 dBFS) is
 missed in every mismatch sample, with -51.2 dBFS (ss_hot, sample 4) at worst.
 The path image is now the loudest over the band's runs, and the worst tones
 carry a spur of the loop's own pattern on their image bin even with matched
@@ -101,17 +104,17 @@ The project's own rows for the block budgets came from the same run.
 | loop_bias | loop.cm_error_mv | at most 10 mV | 3.17 mV (ff_hot) | met |
 | ota_gain | ota_dc.gain_db | at least 60 dB | 61.7 dB (ff_hot) | met |
 | ota_swing | ota_dc.swing_mv | at least 500 mV | 545 mV (ss_hot) | met |
-| round_trip_leak | model.leak_pct | at most 0.7% at ss_hot and ss_cold | 0.687% (ss_hot) | met |
-| cascode_margin | cascode.pm_deg | at least 60 deg | 65.7 deg (ss_cold) | met |
+| round_trip_leak | model.leak_pct | at most 0.7% at ss_hot and ss_cold | 0.616% (ss_hot) | met |
+| cascode_margin | cascode.pm_deg | at least 60 deg | 66.0 deg (ss_cold) | met |
 | decision | comparator.decision_ns | at most 3 ns | 2.69 ns (ss_cold) | met |
 | phase_gap | phases.gap_min_ns | at least 0.4 ns | 0.469 ns (ff_cold) | met |
 | phase_gap_max | phases.gap_max_ns | at most 1.5 ns | 1.40 ns (ss_cold) | met |
 
 The cascode loops are broken at each cascode gate in the integrating phase
-(`benches/cascode.sp`); their unity-gain frequency is 136 to 195 MHz against
-the main loop's closed-loop bandwidth of 122 to 198 MHz. The leak row holds
+(`benches/cascode.sp`); their unity-gain frequency is 135 to 194 MHz against
+the main loop's closed-loop bandwidth of 116 to 187 MHz. The leak row holds
 the loss that the OTA's 60 dB was budgeted for at the slow corners; over the
-mismatch samples the loss reaches 0.726% (ss_hot, sample 24), which no row
+mismatch samples the loss reaches 0.651% (ss_hot, sample 5), which no row
 holds. The planted fault with undersized CF reset switches is caught by that
 row, since `sndr` already misses without it.
 
@@ -162,6 +165,10 @@ empty HOME on this machine (8 cores).
 | "Mismatch record runs both benches before failing" (whole-band model, cascode loops, power-down phases) | 12,441 s | 2,035 s |
 | "Results of the whole-band model, the cascode loops and the power-down phases in README and datasheet" | 10,255 s | 1,383 s |
 | "Spectrum checks of the band records and of the short tone record share their bin and row checks" | 9,912 s | 1,338 s |
+| "README and pending list record the CPU of the last two CI runs; the early lead's cost says which generator it was measured on" | 8,908 s | 1,213 s |
+| "CF output switches in their own well on the output" (another machine from here on) | 12,721 s | 1,709 s |
+| "Mismatch path deck at reltol 3e-4 and offset deck at a 1 ns step, for CI's CPU budget" (failed, see below) | 9,516 s | 1,273 s |
+| "Offset deck back to its 0.2 ns step limit" | 10,780 s | 1,434 s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
@@ -212,7 +219,23 @@ at two corners. The total is within the 12,000 s and 30 minutes that keep a
 plan gives the second-order macro (pending `ci_cpu`). The next run, on the
 same netlists and benches with a change to the spectrum code's input checks
 only, gave the same figures in 9,912 s and 22 minutes, so the 10,000 s is met
-in one of two runs and holds no margin.
+in one of two runs and holds no margin. The run after it, on the same
+circuits, took 8,908 s.
+
+The last three runs were made on another machine of the same kind, after a
+restart. The run on "CF output switches in their own well on the output"
+took 12,721 s, over the 12,000 s, although its circuits cost the same as the
+former ones: the integrator at ss_cold took 82.3 s of CPU alone on the former
+circuits and 83.4 s on the new, and 117 s inside CI, and every bench grew by
+a third to a half under the full load (Design failures, section 25). The
+mismatch path deck now runs at reltol 3e-4, which moved the path difference
+by up to 0.011% in the four samples compared and took 10 to 19% off its CPU.
+A 1 ns step limit in the offset deck ran clean in four samples but stopped
+with "timestep too small" in ss_cold sample 18 of the next CI run, which
+failed, and was taken back. The last run, with the offset deck at its
+0.2 ns limit, took 10,780 s and 24 minutes: within the 12,000 s and 30
+minutes that keep a 2-core machine inside CI's 120 minutes, 8% over the
+10,000 s of the plan (pending `ci_cpu`). Its figures are those of section 2.
 
 ## 3. Use
 
@@ -260,7 +283,7 @@ two halves mirror-symmetric inside well and substrate tie rings. The tail
 of 200 uA (80 fingers), the 15 sink units and the two power-down clamps of
 the cascode gates are drawn. In the run of section 2, `signoff run
 signoff/ota.toml` gave SIGNOFF PASS: no DRC error, 46 devices and 17 ports
-matched, 20,455 um2, 1,020 fF of wiring, a least phase margin of 68.9
+matched, 20,455 um2, 1,020 fF of wiring, a least phase margin of 69.8
 degrees on the extracted OTA (ss_cold), and the planted layout fault (drains
 of MICN on the wrong fold node) caught by LVS.
 
