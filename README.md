@@ -40,8 +40,9 @@ patterns that each path, a first-order loop of its own, would settle into.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME, on the commit "Offset deck back to its 0.2 ns step limit" (the
-last run of section 2.1). Its `signoff run signoff/guarel.toml` simulates the drawn OTA from its
+empty HOME, on the commit "Offset deck back to its 0.2 ns step limit"
+(section 2.1); the run on the next commit, which changed documents only,
+gave the same figures. Its `signoff run signoff/guarel.toml` simulates the drawn OTA from its
 extraction (capacitance only, fingers merged) and every other block from its
 schematic with estimated wire loads. The model rows use the behavioural model
 (`model/`) with parameters from block benches that the same run makes at the
@@ -169,6 +170,7 @@ empty HOME on this machine (8 cores).
 | "CF output switches in their own well on the output" (another machine from here on) | 12,721 s | 1,709 s |
 | "Mismatch path deck at reltol 3e-4 and offset deck at a 1 ns step, for CI's CPU budget" (failed, see below) | 9,516 s | 1,273 s |
 | "Offset deck back to its 0.2 ns step limit" | 10,780 s | 1,434 s |
+| "README, datasheet and pending list name the last CI run; settling, leak and cascode figures of the new CF output switches" | 9,780 s | 1,317 s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
@@ -236,6 +238,9 @@ failed, and was taken back. The last run, with the offset deck at its
 0.2 ns limit, took 10,780 s and 24 minutes: within the 12,000 s and 30
 minutes that keep a 2-core machine inside CI's 120 minutes, 8% over the
 10,000 s of the plan (pending `ci_cpu`). Its figures are those of section 2.
+The next run, on a commit that changed documents only, gave the same figures
+in 9,780 s and 22 minutes, so the 10,000 s is met in one of the two runs on
+this machine, without margin.
 
 ## 3. Use
 
