@@ -139,17 +139,13 @@ echo "ota_noise_uv = $&ota_uv"
 * named with a trailing space, and only a quoted name with a space is read
 * as one vector name. A name missing from the plot stops the run with an error.
 let switch_sq = 0
-foreach sw xinp xinn xins xcfcp xcfcn xwapo xrapo xwano xrano xwbpo xrbpo xwbno xrbno xrso
+foreach sw xinp xinn xins xcfop xcfon xcfcp xcfcn xwapo xrapo xwano xrano xwbpo xrbpo xwbno xrbno xrso
   let part = "onoise_total_n.xnet.{$sw}.xmn.nsg13_lv_nmos "
   let switch_sq = switch_sq + part^2
   let part = "onoise_total_n.xnet.{$sw}.xmp.nsg13_lv_pmos "
   let switch_sq = switch_sq + part^2
 end
-foreach sw xcfopp xcfonp
-  let part = "onoise_total_n.xnet.{$sw}.nsg13_lv_pmos "
-  let switch_sq = switch_sq + part^2
-end
-foreach sw xcfopn xcfonn xigp xign xicp xicn xwapg xwape xrapg xrape xwang xwane xrang xrane xwbpg xwbpe xrbpg xrbpe xwbng xwbne xrbng xrbne xrsp xrsn
+foreach sw xigp xign xicp xicn xwapg xwape xrapg xrape xwang xwane xrang xrane xwbpg xwbpe xrbpg xrbpe xwbng xwbne xrbng xrbne xrsp xrsn
   let part = "onoise_total_n.xnet.{$sw}.nsg13_lv_nmos "
   let switch_sq = switch_sq + part^2
 end

@@ -56,15 +56,13 @@ XCFN2 SUMN CFON cap_cmim w=5.8u l=5.8u
 XCFN3 SUMN CFON cap_cmim w=5.8u l=5.8u
 XCFN4 SUMN CFON cap_cmim w=5.8u l=5.8u
 XCFN5 SUMN CFON cap_cmim w=5.8u l=5.8u
-* The output switches' pmos sit in their own nwell on the output: with the
-* well on VDDA, an output near 0.7 V at ss_cold left the pmos in weak
-* inversion (the nmos is off there), and the CF plate trailed the output
-* with a 2.7 ns tail. CFOP is either on the output or on VCMO, so the well
-* never forward-biases a junction by more than about 0.2 V.
-XCFOPN CFOP P1  OUTP VSS  sg13_lv_nmos w=14u l=0.13u ng=1
-XCFOPP CFOP P1B OUTP OUTP sg13_lv_pmos w=28u l=0.13u ng=1
-XCFONN CFON P1  OUTN VSS  sg13_lv_nmos w=14u l=0.13u ng=1
-XCFONP CFON P1B OUTN OUTN sg13_lv_pmos w=28u l=0.13u ng=1
+* The output switches' pmos sit in their own nwell on the output (the
+* tgate's well port): with the well on VDDA, an output near 0.7 V at ss_cold
+* left the pmos in weak inversion (the nmos is off there), and the CF plate
+* trailed the output with a 2.7 ns tail. CFOP is either on the output or on
+* VCMO, so the well never forward-biases a junction by more than about 0.2 V.
+XCFOP CFOP OUTP P1 P1B OUTP VSS tgate wn=14u wp=28u
+XCFON CFON OUTN P1 P1B OUTN VSS tgate wn=14u wp=28u
 XCFCP CFOP VCMO P2 P2B VDDA VSS tgate wn=14u wp=28u
 XCFCN CFON VCMO P2 P2B VDDA VSS tgate wn=14u wp=28u
 
