@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 JOBS     ?= 2
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl logic layout pex modulator test check crossings mismatch-settling sweeps plots clean
+.PHONY: all setup rtl logic layout pex modulator test check crossings mismatch-settling modulator4-fast overload4-burst sweeps plots mode-plots clean
 
 all: rtl layout pex
 
@@ -87,6 +87,26 @@ mismatch-settling: setup rtl pex
 	signoff sim records/mismatch.toml ota_op --schematic --samples 30 -j $(JOBS) --out build/records/ota_op || status=1; \
 	exit $$status
 
+# the fourth-order mode's whole circuit at the fast corners, which CI leaves
+# out for its CPU budget; both corners run before a miss fails the target
+modulator4-fast: setup rtl pex
+	@status=0; \
+	for corner in ff_hot ff_cold; do \
+		signoff sim signoff/guarel.toml modulator --corner $$corner --at m4=1 --out build/records/modulator4/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# 64 samples at 0 dBFS after valid and 128 of recovery, fourth-order mode, tt.
+# The burst run prints no tone, so the rows of the tone stay unmeasured and
+# signoff's status is not the verdict; the target passes on recovered = 1.
+BURST_RUN := build/records/overload4/spec/modulator/tt_burst_1.0_m4_1.0
+
+overload4-burst: setup rtl pex
+	rm -rf build/records/overload4
+	-signoff sim signoff/guarel.toml modulator --corner tt --at m4=1 --at burst=1 --out build/records/overload4
+	grep -E "^(recovery_samples|recovered|peak_v1_mv|peak_v2_mv) = " $(BURST_RUN)/post.log
+	grep -q "^recovered = 1" $(BURST_RUN)/post.log
+
 # the model's sweeps at each corner, from the block benches of that corner;
 # a corner whose sndr row misses still gives its parameters
 SWEEP_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
@@ -106,6 +126,15 @@ sweeps: setup rtl pex
 # the datasheet's curves, from the sweeps and the last whole sign-off run
 plots:
 	$(PYTHON) scripts/datasheet_plots.py build/sweeps build/signoff/guarel/spec/values.csv doc/plots
+
+# the fourth-order mode's spectrum and SNDR against level, from the
+# cascade parameters of a model4 run at tt
+MODEL4_RUN := build/records/model4
+
+mode-plots: setup rtl pex
+	rm -rf $(MODEL4_RUN)
+	signoff sim signoff/guarel.toml model4 --corner tt --out $(MODEL4_RUN)
+	$(PYTHON) scripts/mode_plots.py $(MODEL4_RUN)/spec/model4/tt/parameters4.json doc/plots
 
 clean:
 	rm -rf build

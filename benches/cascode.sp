@@ -44,7 +44,7 @@ Vrst   rst  0 0
 * OTA and the resonator network around it
 * ============================================================================
 X1     vgn vgp otap otan vcmo vbp vbpc vbnc vbns vbn p1 p1b p2 p2b pd vdda 0 ota
-Xnet   mid mid vrefp vrefn vgp vgn outp outn off dout vcmo vcmi
+Xnet   mid mid vrefp vrefn vgp vgn outp outn off dout p1 vcmo vcmi
 + p1 p1b p2 p2b p1e p2e a1 a1b a2 a2b off on off on rst
 + vdda vddd 0 resonator_network
 Xcmp   outp outn off pd decp decn vdda vdda vdda 0 comparator

@@ -41,7 +41,7 @@ IKN   0 OUTN pulse(0 {50u*kick} 568n 100p 100p 1.9n 1u)
 * -- blocks --------------------------------------------------------------------------
 XBIAS IREF PD VBP VBPC VBNC VBNS VBN VCMO VCMI VDDA 0 bias
 XPHASES CLK PD P1 P1B P2 P2B P1E P2E A1 A1B A2 A2B B1 B1B B2 B2B VDDD 0 phases
-XRES INP INN VREFP VREFN OUTP OUTN 0 DOUT VCMO VCMI VBP VBPC VBNC VBNS VBN
+XRES INP INN VREFP VREFN OUTP OUTN 0 DOUT P1 VCMO VCMI VBP VBPC VBNC VBNS VBN
 + P1 P1B P2 P2B P1E P2E A1 A1B A2 A2B B1 B1B B2 B2B RST PD VDDA VDDD 0 resonator
 * both dither inputs high: no trip shift
 XCMP  OUTP OUTN P1B PD DECP DECN VDDA VDDA VDDA 0 comparator

@@ -39,6 +39,24 @@ Va2    a2   0 {vddd*phase2}
 Va2b   a2b  0 {vddd*(1 - phase2)}
 Vrst   rst  0 0
 
+* -- resonator and mode -------------------------------------------------------
+* stage = 2 measures the second resonator's network around the same OTA
+* cell. The network's own phi1 is its integrating phase whichever resonator
+* it is, so the phases above serve both. At stage 1 the second resonator's
+* input branch and its link sit on the outputs; m4 = 1 closes its
+* switches in phi1, as the generator's P1 and P1E do.
+.param stage     = 1
+.param m4        = 0
+.param net_ci_w  = {stage == 2 ? ci2_w  : ci1_w}
+.param net_cf_w  = {stage == 2 ? cf2_w  : cf1_w}
+.param net_dac_w = {stage == 2 ? dac2_w : dac1_w}
+Vq1    q1   0 {vddd*(1 - phase2)*m4}
+Vq1b   q1b  0 {vddd*(1 - (1 - phase2)*m4)}
+Vq1e   q1e  0 {vddd*(1 - phase2)*m4}
+Vq2    q2   0 {vddd*phase2*m4}
+Vq2b   q2b  0 {vddd*(1 - phase2*m4)}
+Vq2e   q2e  0 {vddd*phase2*m4}
+
 * ============================================================================
 * OTA and the resonator network around it
 * ============================================================================
@@ -46,9 +64,17 @@ Vrst   rst  0 0
 * storage pair dump into the virtual ground. In phi2 the storage pair is the
 * feedback capacitor and CF, its output plate back on VCMO, the input one.
 X1     vgn vgp otap otan vcmo vbp vbpc vbnc vbns vbn p1 p1b p2 p2b pd vdda 0 ota
-Xnet   mid mid vrefp vrefn vgp vgn outp outn off dout vcmo vcmi
+Xnet   mid mid vrefp vrefn vgp vgn outp outn off dout p1 vcmo vcmi
 + p1 p1b p2 p2b p1e p2e a1 a1b a2 a2b off on off on rst
-+ vdda vddd 0 resonator_network
++ vdda vddd 0 resonator_network ci_w={net_ci_w} cf_w={net_cf_w} dac_w={net_dac_w}
+.if (stage == 1)
+Xload2 outp outn sum2p sum2n vcmi q2 q2b q1 q1b q2e q1e vdda 0 resonator_input
++ ci_w={ci2_w}
+Rsum2p sum2p vcmi 10meg
+Rsum2n sum2n vcmi 10meg
+Clinkp outp 0 10f
+Clinkn outn 0 10f
+.endif
 * comparator in precharge, as through phi1, with the dither off
 Xcmp   outp outn off pd decp decn vdda vdda vdda 0 comparator
 

@@ -12,14 +12,26 @@ modulator: whole Guarel macro on transistors, -6 dBFS tone at 5.078125 MHz
 .param ftone     = 5.078125e6
 .param amplitude = 0.15
 .param tenable   = 100n
+* 1 selects the fourth-order cascade
+.param m4        = 0
+* 1 adds the overload burst: 64 samples at 0 dBFS from the first sample
+* after VALID (1.575 us at tt), then 128 samples at -6 dBFS
+.param burst     = 0
+.param tburst    = 1.6u
+.param nburst    = 64
+.csparam m4 = {m4}
+.csparam burst = {burst}
 
 * -- supplies, references and bias current ------------------------------------
 .include benches/bench_supplies.inc
 
 * -- input ---------------------------------------------------------------------
 * -6 dBFS is 0.3 V peak differential against the 0.6 V full scale
-VINP  inp_src 0 sin({vdd/2} {amplitude}  {ftone})
-VINN  inn_src 0 sin({vdd/2} {-amplitude} {ftone})
+VINP  inp_src inp_burst sin({vdd/2} {amplitude}  {ftone})
+VINN  inn_src inn_burst sin({vdd/2} {-amplitude} {ftone})
+* the burst doubles the sine in phase; without it these are 0 V
+BINPB inp_burst 0 V = ((time > {tburst}) && (time < {tburst + nburst*period}) ? {burst*amplitude} : 0) * sin(2*pi*{ftone}*time)
+BINNB inn_burst 0 V = ((time > {tburst}) && (time < {tburst + nburst*period}) ? {-burst*amplitude} : 0) * sin(2*pi*{ftone}*time)
 RINP  inp_src INP 200
 RINN  inn_src INN 200
 
@@ -29,12 +41,14 @@ RCLK  clk_src clk_in 100
 XCLKB CLK clk_in vbench 0 sg13g2_buf_2
 VEN   en_src 0 pwl(0 0 {tenable} 0 {tenable + 100p} {vddd})
 REN   en_src EN 100
+VM4   m4_src 0 {m4*vddd}
+RM4   m4_src M4 100
 
 * -- sequencer -------------------------------------------------------------------
 .include benches/sequencer_cosim.inc
 
 * -- macro -------------------------------------------------------------------------
-XDUT INP INN VREFP VREFN IREF CLK PD RST DITH DOUT VDDA VDDD 0 guarel
+XDUT INP INN VREFP VREFN IREF CLK PD PD1 PD2 M4Q RST DITH DOUT VDDA VDDD 0 guarel
 CDOUT DOUT 0 20f
 CVALID VALID 0 20f
 
@@ -49,11 +63,15 @@ set xtrtol=7
 * stopped with a time step too small as the comparator decided, and ran
 * clean at every corner with it
 option reltol=1e-3 rshunt=1e12
-save v(CLK) v(EN) v(VALID) v(DOUT) v(VDDA) v(VDDD) i(VDDA) i(VDDD)
+save v(CLK) v(EN) v(VALID) v(DOUT) v(M4Q) v(INP) v(INN) v(VDDA) v(VDDD) i(VDDA) i(VDDD)
 + v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbns) v(xdut.vbn) v(xdut.vcmo) v(xdut.vcmi)
-+ v(xdut.outp) v(xdut.outn)
-* 100 ns before enable, then 290 clock periods
-tran 0.2n 14.6u 0 1n uic
++ v(xdut.outp) v(xdut.outn) v(xdut.outp2) v(xdut.outn2) v(inp_burst)
+* 100 ns before enable, then 290 clock periods; with the burst, 224
+if burst > 0.5
+  tran 0.2n 11.3u 0 1n uic
+else
+  tran 0.2n 14.6u 0 1n uic
+end
 let time_points = length(time)
 rusage trantime tranpoints
 echo "time_points = $&time_points"
@@ -61,6 +79,8 @@ let clk = v(CLK)
 let en = v(EN)
 let valid = v(VALID)
 let dout = v(DOUT)
+let mode = v(M4Q)
+let vin = v(INP) - v(INN)
 let power = -(v(VDDA)*i(VDDA) + v(VDDD)*i(VDDD))
 let s_vbp = v(xdut.vbp)
 let s_vbpc = v(xdut.vbpc)
@@ -72,6 +92,20 @@ let s_vcmi = v(xdut.vcmi)
 let s_vocm = (v(xdut.outp) + v(xdut.outn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt clk en valid dout power s_vbp s_vbpc s_vbnc s_vbns s_vbn s_vcmo s_vcmi s_vocm
+* PD2 holds resonator 2's outputs at VSS in the second-order mode, so its
+* common mode is a settling column only in the fourth-order mode
+if burst > 0.5
+  let overload = v(inp_burst)
+  let v1 = v(xdut.outp) - v(xdut.outn)
+  let v2 = v(xdut.outp2) - v(xdut.outn2)
+  wrdata waves.txt clk en valid dout mode vin power overload v1 v2 s_vbp s_vcmo
+else
+  if m4 > 0.5
+    let s_vocm2 = (v(xdut.outp2) + v(xdut.outn2))/2
+    wrdata waves.txt clk en valid dout mode vin power s_vbp s_vbpc s_vbnc s_vbns s_vbn s_vcmo s_vcmi s_vocm s_vocm2
+  else
+    wrdata waves.txt clk en valid dout mode vin power s_vbp s_vbpc s_vbnc s_vbns s_vbn s_vcmo s_vcmi s_vocm
+  end
+end
 .endc
 .end

@@ -51,13 +51,20 @@ Va2    a2   0 {vddd*phase2}
 Va2b   a2b  0 {vddd*(1 - phase2)}
 Vrst   rst  0 0
 
+* -- resonator ------------------------------------------------------------------
+* stage = 2 reads the second resonator's network around the same OTA cell
+.param stage     = 1
+.param net_ci_w  = {stage == 2 ? ci2_w  : ci1_w}
+.param net_cf_w  = {stage == 2 ? cf2_w  : cf1_w}
+.param net_dac_w = {stage == 2 ? dac2_w : dac1_w}
+
 * ============================================================================
 * OTA and the resonator network, loop closed
 * ============================================================================
 X1     vgn vgp outp outn vcmo vbp vbpc vbnc vbns vbn p1 p1b p2 p2b pd vdda 0 ota
-Xnet   inp inn vrefp vrefn vgp vgn outp outn off dout vcmo vcmi
+Xnet   inp inn vrefp vrefn vgp vgn outp outn off dout p1 vcmo vcmi
 + p1 p1b p2 p2b p1e p2e a1 a1b a2 a2b off on off on rst
-+ vdda vddd 0 resonator_network
++ vdda vddd 0 resonator_network ci_w={net_ci_w} cf_w={net_cf_w} dac_w={net_dac_w}
 * comparator in precharge, as through phi1, with the dither off
 Xcmp   outp outn off pd decp decn vdda vdda vdda 0 comparator
 
@@ -82,10 +89,10 @@ Rcm    cm x1.cmfb {1/(20e6*40e-15)} noisy=0
 * stepping, so differences are read from noiseless 1 GOhm bridges: v(cia, cib)
 * is half the differential voltage across both Ci (likewise dac for the DAC
 * capacitor). The 1 TOhm shunt on every node reads them 0.05% low.
-Rcia   cia  xnet.cisp       1g noisy=0
-Rcib   cia  xnet.drvn       1g noisy=0
-Rcic   cib  xnet.cisn       1g noisy=0
-Rcid   cib  xnet.drvp       1g noisy=0
+Rcia   cia  xnet.xin.cisp   1g noisy=0
+Rcib   cia  xnet.xin.drvn   1g noisy=0
+Rcic   cib  xnet.xin.cisn   1g noisy=0
+Rcid   cib  xnet.xin.drvp   1g noisy=0
 Rdaa   daa  xnet.xdac.sump  1g noisy=0
 Rdab   daa  xnet.xdac.drvn  1g noisy=0
 Rdac   dab  xnet.xdac.sumn  1g noisy=0
@@ -101,8 +108,6 @@ Btemp  kelvin 0 v = temper + 273.15
 save all
 
 * -- constants ------------------------------------------------------------------
-* k is Ci/CF by units (2 and 5), the charge gain of phi1 onto the state
-let kratio    = 0.4
 let boltzmann = 1.380649e-23
 let fs        = 20e6
 
@@ -110,6 +115,13 @@ let fs        = 20e6
 * phi1, OTA and switch noise frozen on the state
 * ============================================================================
 op
+* k is Ci/CF (2 and 6 units), the charge gain of phi1 onto the state
+let kratio   = 2*@c.xnet.xin.xcip1.c1[capacitance]/(6*@c.xnet.xcfp1.c1[capacitance])
+echo "k_ratio = $&kratio"
+set kratio   = "$&kratio"
+* the DAC capacitor's charge goes into CF by its own ratio
+let kdac     = 2*@c.xnet.xdac.xcp1.c1[capacitance]/(6*@c.xnet.xcfp1.c1[capacitance])
+set kdac     = "$&kdac"
 let outcm    = (v(outp)+v(outn))/2
 let cmerr    = abs(outcm - v(vcmo))*1e3
 let tkelvin  = v(kelvin)
@@ -139,13 +151,23 @@ echo "ota_noise_uv = $&ota_uv"
 * named with a trailing space, and only a quoted name with a space is read
 * as one vector name. A name missing from the plot stops the run with an error.
 let switch_sq = 0
-foreach sw xinp xinn xins xcfop xcfon xcfcp xcfcn xwapo xrapo xwano xrano xwbpo xrbpo xwbno xrbno xrso
+foreach sw xinp xinn xins
+  let part = "onoise_total_n.xnet.xin.{$sw}.xmn.nsg13_lv_nmos "
+  let switch_sq = switch_sq + part^2
+  let part = "onoise_total_n.xnet.xin.{$sw}.xmp.nsg13_lv_pmos "
+  let switch_sq = switch_sq + part^2
+end
+foreach sw xigp xign xicp xicn
+  let part = "onoise_total_n.xnet.xin.{$sw}.nsg13_lv_nmos "
+  let switch_sq = switch_sq + part^2
+end
+foreach sw xcfop xcfon xcfcp xcfcn xwapo xrapo xwano xrano xwbpo xrbpo xwbno xrbno xrso
   let part = "onoise_total_n.xnet.{$sw}.xmn.nsg13_lv_nmos "
   let switch_sq = switch_sq + part^2
   let part = "onoise_total_n.xnet.{$sw}.xmp.nsg13_lv_pmos "
   let switch_sq = switch_sq + part^2
 end
-foreach sw xigp xign xicp xicn xwapg xwape xrapg xrape xwang xwane xrang xrane xwbpg xwbpe xrbpg xrbpe xwbng xwbne xrbng xrbne xrsp xrsn
+foreach sw xwapg xwape xrapg xrape xwang xwane xrang xrane xwbpg xwbpe xrbpg xrbpe xwbng xwbne xrbng xrbne xrsp xrsn
   let part = "onoise_total_n.xnet.{$sw}.nsg13_lv_nmos "
   let switch_sq = switch_sq + part^2
 end
@@ -212,19 +234,19 @@ end
 alterparam phase2 = 1
 reset
 noise v(cia,cib) iin dec 20 1k 20g
-let ci_uv    = 2*kratio*onoise_total*1e6
+let ci_uv    = 2*$kratio*onoise_total*1e6
 set ci_uv    = "$&ci_uv"
 echo "ktc_ci_uv = $&ci_uv"
 noise v(daa,dab) iin dec 20 1k 20g
-let dac_uv   = 2*kratio*onoise_total*1e6
+let dac_uv   = 2*$kdac*onoise_total*1e6
 set dac_uv   = "$&dac_uv"
 echo "ktc_dac_uv = $&dac_uv"
 
 * -- formula, from the drawn capacitance ---------------------------------------
-let ci_f     = 2*@c.xnet.xcip1.c1[capacitance]
+let ci_f     = 2*@c.xnet.xin.xcip1.c1[capacitance]
 let dac_f    = 2*@c.xnet.xdac.xcp1.c1[capacitance]
-let ci_fuv   = kratio*sqrt(2*boltzmann*$tkelvin/ci_f)*1e6
-let dac_fuv  = kratio*sqrt(2*boltzmann*$tkelvin/dac_f)*1e6
+let ci_fuv   = $kratio*sqrt(2*boltzmann*$tkelvin/ci_f)*1e6
+let dac_fuv  = $kdac*sqrt(2*boltzmann*$tkelvin/dac_f)*1e6
 let ci_ff    = ci_f*1e15
 echo "ci_ff = $&ci_ff"
 echo "ktc_ci_formula_uv = $&ci_fuv"

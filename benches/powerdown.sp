@@ -10,6 +10,8 @@ powerdown: VDDA current after enable falls in each phase, clock held
 .param period    = 50n
 .param ftone     = 5.078125e6
 .param amplitude = 0.15
+* 1 selects the fourth-order cascade
+.param m4        = 0
 
 * -- supplies, references and bias current ------------------------------------
 .include benches/bench_supplies.inc
@@ -40,6 +42,8 @@ VEN   en_src 0 pwl(0 0 {rise0} 0 {rise0 + 100p} {vddd} {fall0} {vddd} {fall0 + 1
 + {rise2} 0 {rise2 + 100p} {vddd} {fall2} {vddd} {fall2 + 100p} 0
 + {rise3} 0 {rise3 + 100p} {vddd} {fall3} {vddd} {fall3 + 100p} 0)
 REN   en_src EN 100
+VM4   m4_src 0 {m4*vddd}
+RM4   m4_src M4 100
 
 * -- clock, held through each power-down ----------------------------------------------
 * The clock rises at 25 ns + k*50 ns, so phi1 (clock high) holds it high.
@@ -55,7 +59,7 @@ XCLKB CLK clk_in vbench 0 sg13g2_buf_2
 .include benches/sequencer_cosim.inc
 
 * -- macro -------------------------------------------------------------------------
-XDUT INP INN VREFP VREFN IREF CLK PD RST DITH DOUT VDDA VDDD 0 guarel
+XDUT INP INN VREFP VREFN IREF CLK PD PD1 PD2 M4Q RST DITH DOUT VDDA VDDD 0 guarel
 CDOUT DOUT 0 20f
 CVALID VALID 0 20f
 

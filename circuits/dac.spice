@@ -2,14 +2,16 @@
 * dac.spice  bit register and 1-bit capacitive DAC branch
 * ============================================================================
 
-.subckt dac DIN P1 P1B P2 P2B P1E P2E RST VREFP VREFN VCMI VGP VGN DOUT
-+ VDDA VDDD VSS
+.subckt dac DIN CK P1 P1B P2 P2B P1E P2E RST VREFP VREFN VCMI VGP VGN DOUT
++ VDDA VDDD VSS w=5.8u
 
 * -- bit register --------------------------------------------------------
-* captures the comparator's SR latch on the phi1 rising edge, one period
-* before the same path reuses the decision
+* captures the comparator's SR latch on the rising edge of CK: phi1 in the
+* second-order mode, half a period after the decision and one period
+* before the same path reuses it; phi2 in the fourth-order mode, whose
+* decision comes at the end of phi2
 XRSTB  RSTB RST VDDD VSS      sg13g2_inv_1
-XREG   BIT P1 DIN RSTB VDDD VSS sg13g2_dfrbpq_1
+XREG   BIT CK DIN RSTB VDDD VSS sg13g2_dfrbpq_1
 XBITB  BITB BIT VDDD VSS      sg13g2_inv_1
 XDOUT  DOUT BIT VDDD VSS      sg13g2_buf_1
 
@@ -27,12 +29,13 @@ XSAMN  SELN DRVN P2 P2B VDDA VSS tgate wn=2u wp=4u
 XSHORT DRVP DRVN P1 P1B VDDA VSS tgate wn=4u wp=8u
 
 * -- capacitors -------------------------------------------------------------
-* two 50 fF units each, so Cdac tracks Ci and CF unit for unit; the
+* two units each, of 50 fF (w = 5.8u) where Cdac equals Ci, so that it
+* tracks Ci and CF unit for unit; the
 * top plate (PLUS) faces the summing node for its smaller parasitic
-XCP1 SUMP DRVP cap_cmim w=5.8u l=5.8u
-XCP2 SUMP DRVP cap_cmim w=5.8u l=5.8u
-XCN1 SUMN DRVN cap_cmim w=5.8u l=5.8u
-XCN2 SUMN DRVN cap_cmim w=5.8u l=5.8u
+XCP1 SUMP DRVP cap_cmim w={w} l={w}
+XCP2 SUMP DRVP cap_cmim w={w} l={w}
+XCN1 SUMN DRVN cap_cmim w={w} l={w}
+XCN2 SUMN DRVN cap_cmim w={w} l={w}
 
 * -- virtual-ground side ------------------------------------------------------
 * nmos only, since these plates sit at VCMI near 0.3 V

@@ -46,6 +46,7 @@ VREFP, VREFN   input      DAC reference, VREFP - VREFN = 0.6 V centred on VDDA/2
 IREF           input      10 uA reference current sunk by the bias
 CLK            input      20 MHz clock, 50% duty
 EN             input      enable, asynchronous; low powers the macro down without a clock
+M4             input      high selects the fourth-order mode, latched while the macro is powered down
 DOUT           output     bitstream, registered on CLK
 VALID          output     high once DOUT is valid after enable
 =============  =========  ==============================================================
@@ -191,7 +192,15 @@ PD falls                 2              bias, OTA and comparator start, dither s
 RST falls                16             loop released from reset
 VALID rises              30             DOUT valid
 EN falls                 any            PD and RST high at once, VALID low, no clock needed
+M4 changes, PD low       2 to 3 later   PD and RST high, VALID low, wake-up again from PD
 =======================  =============  =================================================
+
+M4 passes a two-stage synchroniser, and the mode is loaded from it only on
+the edges at which PD is high. A change of M4 while the macro runs therefore
+restarts the whole wake-up in the new mode, so that no bit flagged valid
+comes from a loop that changed its mode. PD1 powers comparator 1 down in the
+fourth-order mode, and PD2 powers down resonator 2's OTA, its phase
+generator and comparator 2 in the second-order mode.
 
 At 20 MHz VALID rose 1.475 us after EN at every corner in the whole-circuit
 runs, and the bias voltages and the output common mode were then within

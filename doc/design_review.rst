@@ -426,8 +426,8 @@ fresh-clone CI run. The table lists each finding with its fix and its cover.
 
 One reviewer, given the specification, the plan and the circuits, hunted
 faults in the plan of the fourth-order mode by reading, hand calculation and
-short runs of the plan's own equations. The model of the mode is built; its
-circuit is not, so several findings are covered by rows that come with it.
+short runs of the plan's own equations. The mode is now built on
+transistors, and each finding is covered as below.
 
 .. list-table::
    :header-rows: 1
@@ -446,39 +446,44 @@ circuit is not, so several findings are covered by rows that come with it.
      - Equations in the cell's own signs. OUTP1 drives resonator 2's INP,
        both DACs keep their polarity and M4 changes none.
      - tests of ``model/loop.py`` that report an inverted DAC or a crossed
-       link as unstable; the DC step and the tone phase on transistors come
-       with the mode's circuit
+       link as unstable; rows ``link_gain`` and ``dac2_gain`` of the DC-step
+       bench ``cascade_step``, which also prints ``cascade_sign``, and the
+       planted fault ``cascade_link_crossed``; the agreement bench at
+       m4 = 1 prints the tone's phase on transistors and in the model
    * - F2
      - serious
      - About 500 MOS in both modes and a 1,530-cycle transistor overload run
        exceed the CPU budget.
      - CPU budgeted on 500 devices, at most 12,000 s; the transistor
        overload check is a short burst.
-     - the CPU total printed by ``.ci/run``, once the mode's circuit is in
+     - the CPU total printed by ``.ci/run``; the burst is ``make
+       overload4-burst``, outside CI
    * - F3
      - moderate
      - Overload detected from runs of equal decisions would reset the loop
        in normal operation.
      - Detect on the state magnitude, if a reset is needed at all.
-     - ``model4`` prints the recovery after 1,000 samples at 0 dBFS (9 to 12
-       samples), so the model needs no reset
+     - row ``overload4`` of the model bench (recovery after 1,000 samples at
+       0 dBFS), and ``make overload4-burst`` on transistors at tt
    * - F4
      - moderate
      - A clocked resonator 2 in the second-order mode pulls 5 to 7 uA from
        the shared VCMO divider.
      - Resonator 2's phases gated low and its blocks powered down by PD2.
-     - power and tone rows of the second-order mode, once resonator 2 is in
-       the macro
+     - power and tone rows of the second-order mode, row ``power2_mode``
+       and ``powerdown``'s rows in both modes
    * - F5
      - moderate
      - Noise and settling both scale with capacitance, and the power of
        OTA1 did not follow from the trade.
      - Noise budget of -70 dBFS for the 62 dB row. The design note gives
        the noise that the row needs and what it costs OTA1.
-     - Fourth-order mode, section 4; settling and SNDR rows of the mode
+     - Fourth-order mode, section 4; rows ``settling4``, ``phase_margin4``,
+       ``sndr4`` and ``dynamic_range4`` (the last two pending)
    * - F6
      - moderate
      - M4 read during reset gives OTA2 15 cycles before VALID instead of 28.
      - M4 latched only while PD is high; a change after PD falls restarts
        from PD.
-     - the logic bench, once M4 is in the sequencer
+     - the logic bench, which changes M4 at every cycle of the wake-up and
+       while VALID is high

@@ -691,3 +691,96 @@ trtol was allowed. The others were not taken. About half of the path deck's time
 the reset is released, where the common modes wake up (entry 14); that wait
 is the remaining lever, through the CMFB's refresh capacitors, and was not
 tried here.
+
+26. Transfer phase ringing at ss_cold after CF grew to 6 units
+---------------------------------------------------------------
+
+Resonator 1 was resized to k1 = 1/3 for the fourth-order mode (CF and each
+storage capacitor 6 units of 51.4 fF instead of 5). The integrating phase at
+ss_cold improved from 15.03 to 12.64 ns, but the transfer phase
+(``integrator.settle2_ns``) rose from 13.64 to 21.83 ns with a 32% overshoot
+at the start of phi2 and ``loop.pm2_deg`` fell to 58.8 degrees. Probing the
+storage plates showed the write-switch output plate lagging an output near
+0.67 V by several ns. The cause was the same as in entry 24: the write
+switches' pmos sat in a well on VDDA and were in weak inversion there, with
+the nmos off. The four write switches now have their pmos well on the
+output they serve, and the well's capacitance to the substrate is estimated
+at 70 fF on each output instead of 30 fF, since three switches share it.
+``signoff sim`` gave a settle2_ns of 12.51 ns and a pm2_deg of 61.5 degrees at
+ss_cold. The fallback, CF at 5 units with smaller Ci and DAC units, was not
+needed.
+
+27. OTA2 at full current in the second-order mode
+-------------------------------------------------
+
+The first top level fed OTA2 from the shared bias lines and powered it down
+through its own PD pin only. The OTA's PD pin clamps its outputs and CMFB
+node, but its sources and sinks stay biased from VBP and VBN, so the
+second-order mode drew 0.95 mW at tt against 0.55 mW. OTA2 now takes VBP and
+VBN through tgates opened by PD2, and its own lines are clamped to VDDA and
+VSS as the bias block clamps its lines in power-down. The second-order mode
+then drew 0.553 mW at tt (``signoff sim ... modulator --corner tt``).
+
+28. Power-down runs stopped by a time reversal at the reset release
+-------------------------------------------------------------------
+
+With resonator 2 in the netlist, ``powerdown`` at ff_hot stopped in both modes
+with "time reversal in Icarus Shim VPI" at each release of RST, 775 ns after
+each enable, at a rising clock edge. A 0.5 ns step limit did not help. The
+co-simulated sequencer now sends RST out 22 ns after the edge, as it does the
+dither (entry 19), which moves the release to the end of phi1 in both modes.
+
+29. Resonator 1's noise does not follow its capacitors
+-------------------------------------------------------
+
+The mode needs at most 1.07 mV of input-referred noise a sample on
+resonator 1 (Fourth-order mode, section 4); the cell at k1 = 1/3 gives
+1.51 mV at tt and 1.72 mV at ss_cold (``model4``). Three sizes of Ci1, CF1,
+the storage pairs and DAC1, all scaled by m with k1 kept, were run in the
+noise bench at tt:
+
+=====  ============  ===============================================
+m      Unit width    Input-referred noise at tt
+=====  ============  ===============================================
+1.2    6.36 um       1437 uV (settling with resonator 2's load 16.49 ns at ss_hot)
+1.5    7.115 um      1357 uV
+3      10.086 um     1136 uV (settling not run)
+=====  ============  ===============================================
+
+The noise falls far more slowly than 1/sqrt(m). About 150 fF of fixed load
+on each output (wells, wiring, comparator, resonator 2's link) sets the OTA's
+noise bandwidth beside CF, so capacitance alone cannot reach 1.07 mV. The
+remaining levers are the OTA's noise factor and gm, which change the drawn
+OTA and need a redraw; they were not tried. Resonator 1 is kept at m = 1.
+
+30. Noise bench fixed at k = 0.4
+--------------------------------
+
+The noise bench referred the state noise to the input with k = 0.4 written in
+the deck, so after the resize to k1 = 1/3 it read the input-referred noise
+17% low. It now takes k from the capacitors of the netlist and prints it as
+``k_ratio``, and the DAC capacitor's kT/C term uses its own ratio.
+
+31. Whole-circuit runs twice as long with resonator 2
+-----------------------------------------------------
+
+Resonator 2, its phase generator, comparator 2 and their registers are in the
+macro in both modes, so every whole-circuit run carries about twice the
+devices. On a 2.6 us run of the second-order mode at tt the time points and
+Newton iterations were the same as without resonator 2 (42,303 against
+42,624 iterations), but the transient took 181 s against 90 s, 85% of it in
+loading the device models; KLU in place of Sparse took 1% off. Two
+cheaper settings were tried on the modulator bench:
+
+=============================================  ==================================================
+Trial                                          Result
+=============================================  ==================================================
+vntol 10 uV, abstol 0.1 nA (2.6 us at tt)      -10% CPU
+trapezoidal integration with the above,        -27% CPU (799 s against 1,101 s), tone within
+whole run at tt, second-order mode             0.001 dB, power within 0.2%
+the same, fourth-order mode at ss_cold         "Timestep too small" at 10.78 us
+the same on the power-down bench at ff_hot     time reversal in the co-simulated sequencer
+a 10 ns step limit on the power-down bench     time reversal in the co-simulated sequencer
+=============================================  ==================================================
+
+None was kept. CI's CPU with the mode is given in the README (section 2.1).

@@ -23,18 +23,19 @@ INN, and each cell adds its input and its DAC with the same sign.
     d[n]    = sign(V2_p[n] + offset + dither)
 
 OUTP1 drives resonator 2's INP straight, and both DACs keep the polarity of
-the second-order mode. The loop gains and resonator 2's DAC are given in the
-following table. The capacitors are those of a copy of today's cell (Ci of 2
-units of 50 fF) at the planned gains. Section 4 sizes resonator 1 again for
-its noise.
+the second-order mode. The loop gains and the capacitors of both resonators
+are given in the following table. One unit of cap_cmim holds
+1.5 w^2 + 0.16 w fF (w in um), so resonator 2's units are sized with the edge
+term included.
 
-==========================  ===========  =========================================
+==========================  ===========  =================================================
 Quantity                    Value        Capacitors
-==========================  ===========  =========================================
-k1 (Ci1/CF1)                0.3          Ci1 100 fF, CF1 and each storage 333 fF
-k2 (Ci2/CF2)                0.5          Ci2 100 fF, CF2 and each storage 200 fF
-Resonator 2's DAC weight    k1 VFS       DAC capacitor k1 Ci2, 30 fF (0.18 V)
-==========================  ===========  =========================================
+==========================  ===========  =================================================
+k1 (Ci1/CF1)                1/3          Ci1 2 units, CF1 and each storage 6 units, of 51.4 fF
+k2 (Ci2/CF2)                0.5          Ci2 2 units of 51.4 fF, CF2 and each storage 6 of 34.2 fF
+Resonator 1's DAC weight    VFS          DAC capacitor equal to Ci1
+Resonator 2's DAC weight    k1 VFS       DAC capacitor 2 units of 17.1 fF, Ci2/3
+==========================  ===========  =================================================
 
 Inverting resonator 1's DAC, or crossing the link alone, puts poles at
 ``|z| = 1.41`` and the loop runs away. The model reports such a loop as unstable
@@ -55,23 +56,15 @@ terms are a nested object ``resonator2`` in the parameter file, holding the
 keys of resonator 1 without ``vfs`` and with ``dac_v``, its DAC level referred
 to its input.
 
-The command bench ``model4`` (``python3 scripts/model_bench.py model4``) runs
-the model's block benches at the corner (round trip of both paths, OTA
-transfer, comparator trip points, noise), then builds the cascade from them.
-No block of resonator 2 exists yet, so resonator 2 is taken as a copy of
-resonator 1's blocks, and the figures of this note come from the model with
-that copy. The cascade is built as follows.
-
-========================  ==============================================================
-Term                      Taken as
-========================  ==============================================================
-k1, k2                    0.3 and 0.5, in place of the measured k of today's cell
-Leak, carried share       both resonators as measured on today's cell
-Gain curve, clip          both resonators as measured on today's OTA
-State noise               the measured noise referred to the input (noise_v / k), times k1 and k2
-Comparator 2              offset and dither in volts as measured on comparator 1
-Resonator 2's DAC         k1 VFS
-========================  ==============================================================
+The model bench (``python3 scripts/model_bench.py model``) runs the block
+benches of both resonators at the corner: for resonator 1 the round trip of
+both paths, the OTA transfer, the comparator trip points and the noise, and
+for resonator 2 its own round trip and noise (``stage = 2`` in the path and
+noise decks). OTA2 and comparator 2 are the same cells as OTA1 and
+comparator 1, so their gain curve, swing, offset and dither are taken from
+resonator 1's runs. It prints the cascade's figures with the prefix
+``cascade_`` beside the second-order ones, and the command bench ``model4``
+prints the same figures alone.
 
 The bench prints the least SNDR at -6 dBFS over every odd bin of the band
 (bins 16129 to 16639, 256 tones, 3 seeds, 2^16 samples after 512, Hann

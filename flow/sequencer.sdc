@@ -14,9 +14,10 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# EN is asynchronous. It is timed as if it came from the clock domain, which
-# bounds the recovery and removal paths into the reset pins.
-set_input_delay  [expr 0.2 * $clk_period] -clock clk [get_ports en_async]
+# EN and M4 are asynchronous. They are timed as if they came from the clock
+# domain, which bounds the recovery and removal paths of EN into the reset
+# pins and leaves no port unconstrained. M4 goes through a synchroniser.
+set_input_delay  [expr 0.2 * $clk_period] -clock clk [get_ports {en_async m4}]
 set_output_delay [expr 0.2 * $clk_period] -clock clk [all_outputs]
 
 # -- on-chip variation -------------------------------------------------------

@@ -86,6 +86,32 @@ def planned(params, k1=K1, k2=K2):
                                dither_fraction=dither_v / peak_state_v(k1, params.vfs), resonator2=second)
 
 
+def measured(params, second, dac_ratio):
+    """The cascade with resonator 2 from its own block benches.
+
+    params is the second-order set of resonator 1, taken as it was measured.
+    second holds resonator 2's k, path gains, carried share, the state of
+    its gain reading and its state noise. Its OTA and comparator are the
+    cells of resonator 1, so the gain curve, swing, offset and dither in
+    volts are shared. Its DAC level at its input is dac_ratio VFS, the
+    drawn ratio Cdac2/Ci2.
+    """
+    if params.fourth_order:
+        raise CascadeError("the parameter set already holds resonator 2")
+    missing = [name for name in ("k", "gain_a", "gain_b", "cross", "gain_state_v", "noise_v") if name not in second]
+    if missing:
+        raise CascadeError(f"resonator 2: no {', '.join(missing)}")
+    dither_v = params.dither_fraction * params.peak_state_v
+    source = (f"{params.source}; resonator 2 from its own path and noise runs, k1 = {params.k:.4g}, "
+              f"k2 = {second['k']:.4g}, OTA and comparator shared with resonator 1, its DAC at {dac_ratio:.4g} VFS")
+    resonator2 = Resonator(k=second["k"], dac_v=dac_ratio * params.vfs, gain_a=second["gain_a"],
+                           gain_b=second["gain_b"], cross=second["cross"], gain_state_v=second["gain_state_v"],
+                           swing_v=params.swing_v, offset_v=params.offset_v, noise_v=second["noise_v"],
+                           source=source, gain_curve=params.gain_curve, clip_v=params.clip_v,
+                           dither_fraction=dither_v / peak_state_v(second["k"], params.vfs))
+    return dataclasses.replace(params, source=source, resonator2=resonator2)
+
+
 def with_input_noise(params, noise_v):
     """The set with resonator 1's input-referred noise a sample set to noise_v."""
     return dataclasses.replace(params, noise_v=params.k * noise_v)

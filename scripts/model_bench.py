@@ -39,6 +39,14 @@ PATH_GUARD    = 1e-9
 # RST is released at cycle 16 and VALID rises at cycle 30
 SETTLE_SAMPLES = 14
 
+# -- second resonator's blocks ----------------------------------------------------
+# mismatch.sp and noise.sp at stage = 2 run the second resonator's cell. Its
+# release comes half a period later and its input is scaled by the drawn
+# DAC ratio Cdac2/Ci2, so its packet is a third of the first one's.
+SECOND_STAGE    = {"stage": 2}
+DAC2_RATIO      = 1 / 3
+SECOND_SEGMENTS = tuple(start + 25e-9 for start in PATH_SEGMENTS)
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 FAILURE_LINES = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|"
                            r"simulation interrupted|singular matrix", re.IGNORECASE | re.MULTILINE)
@@ -93,8 +101,12 @@ def expand(path, root, defined, depth=0):
     return kept
 
 
-def compose(deck, header, netlist, root):
-    """A deck with signoff's header and cells in place of its own copies."""
+def compose(deck, header, netlist, root, settings=None):
+    """A deck with signoff's header and cells in place of its own copies.
+
+    settings are .param lines placed after the deck's own, ahead of its
+    final .end, so that they take precedence.
+    """
     try:
         with open(netlist) as handle:
             defined = subckt_names(handle.read())
@@ -108,7 +120,14 @@ def compose(deck, header, netlist, root):
     lines = expand(resolve(deck, root), root, defined)
     if not lines:
         raise BenchError(f"{deck} is empty")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    body = lines[1:]
+    if settings:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        if not ends:
+            raise BenchError(f"{deck} has no .end to place its settings before")
+        extra = [f".param {name}={value}" for name, value in settings.items()]
+        body = body[:ends[-1]] + extra + body[ends[-1]:]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 # -- runs ----------------------------------------------------------------------------
@@ -127,9 +146,9 @@ def failed(output):
     return match.group(0).strip() if match else None
 
 
-def run_deck(name, deck, folder, environment, raw=False):
+def run_deck(name, deck, folder, environment, raw=False, settings=None):
     root = os.getcwd()
-    text = compose(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], root)
+    text = compose(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], root, settings)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -153,26 +172,45 @@ def need(values, names, block):
 
 # -- blocks --------------------------------------------------------------------------
 
-def input_gain(segments, packets):
-    """k from the state that each packet visit leaves in an empty path."""
+def packet_state(segments, packets):
+    """Mean state that each packet visit leaves in an empty path."""
     packet_states = [abs(segment[index][2]) for segment in segments for index in packets if index < len(segment)]
     if not packet_states:
         raise BenchError("no packet visit was read")
-    return float(np.mean(packet_states)) / PACKET_V
+    return float(np.mean(packet_states))
 
 
-def path_block(folder, environment):
-    run_deck("path", "benches/mismatch.sp", folder, environment)
+def input_gain(segments, packets, packet_v=PACKET_V):
+    """k from the state that each packet visit leaves in an empty path."""
+    return packet_state(segments, packets) / packet_v
+
+
+def read_paths(folder, name, starts):
     try:
         time, phase1, path_a, output = settle.read_columns(os.path.join(folder, "integrator.txt"),
                                                            ["time", "p1", "a1", "vod"])
         states = path_gain.held_states(time, phase1, path_a, output, PATH_GUARD)
-        segments = path_gain.split(states, list(PATH_SEGMENTS), PATH_VISITS)
+        segments = path_gain.split(states, list(starts), PATH_VISITS)
         gain_a, gain_b, cross, _ = path_gain.path_gains(segments, PATH_PACKETS)
     except settle.BadInput as error:
-        raise BenchError(f"path: {error}") from None
-    return {"gain_a": float(gain_a), "gain_b": float(gain_b), "cross": float(cross),
-            "k": input_gain(segments, PATH_PACKETS)}
+        raise BenchError(f"{name}: {error}") from None
+    return segments, {"gain_a": float(gain_a), "gain_b": float(gain_b), "cross": float(cross)}
+
+
+def path_block(folder, environment):
+    run_deck("path", "benches/mismatch.sp", folder, environment)
+    segments, values = read_paths(folder, "path", PATH_SEGMENTS)
+    values["k"] = input_gain(segments, PATH_PACKETS)
+    return values
+
+
+def second_path_block(folder, environment):
+    """Round trip of both paths of the second resonator, and its k2."""
+    run_deck("path2", "benches/mismatch.sp", folder, environment, settings=SECOND_STAGE)
+    segments, values = read_paths(folder, "path2", SECOND_SEGMENTS)
+    values["k"] = input_gain(segments, PATH_PACKETS, PACKET_V * DAC2_RATIO)
+    values["gain_state_v"] = packet_state(segments, PATH_PACKETS)
+    return values
 
 
 def ota_block(folder, environment):
@@ -248,12 +286,25 @@ def offset_block(folder, environment):
     return {"offset_v": offset, "dither_v": dither}
 
 
-def noise_block(folder, environment):
-    values = run_deck("noise", "benches/noise.sp", folder, environment)
-    (noise_uv,) = need(values, ["state_noise_uv"], "noise")
+def noise_block(folder, environment, name="noise", settings=None):
+    values = run_deck(name, "benches/noise.sp", folder, environment, settings=settings)
+    (noise_uv,) = need(values, ["state_noise_uv"], name)
     if noise_uv <= 0:
-        raise BenchError(f"noise: state noise {noise_uv} uV")
+        raise BenchError(f"{name}: state noise {noise_uv} uV")
     return {"noise_v": 1e-6 * noise_uv}
+
+
+def second_parameters(folder, environment):
+    """The second resonator's own terms: both paths and its state noise.
+
+    Its OTA and comparator are the cells of the first resonator, so their
+    gain curve, swing, offset and dither are taken from those runs.
+    """
+    values = second_path_block(folder, environment)
+    values.update(noise_block(folder, environment, "noise2", SECOND_STAGE))
+    with open(os.path.join(folder, "parameters2.json"), "w") as handle:
+        json.dump(values, handle, indent=1)
+    return values
 
 
 def parameters(folder, environment):
@@ -273,13 +324,41 @@ def parameters(folder, environment):
 
 # -- figures -------------------------------------------------------------------------
 
-def transistor_tone(folder, environment):
-    run_deck("modulator", "benches/modulator.sp", folder, environment)
+def transistor_tone(folder, environment, mode=0):
+    """Figures of the whole-circuit run in the given mode (modulator_post's names)."""
+    run_deck("modulator", "benches/modulator.sp", folder, environment, settings={"m4": mode})
     try:
         waves = modulator_post.read_waves(os.path.join(folder, "waves.txt"))
-        return modulator_post.figures(waves, 0.5, 65, 256)["tone_error_db"]
+        return modulator_post.figures(waves, 0.5, 65, 256)
     except modulator_post.WavesError as error:
         raise BenchError(f"modulator: {error}") from None
+
+
+def mode_of(environment):
+    """0 for the second-order mode, 1 for the fourth-order one (SIGNOFF_M4)."""
+    text = environment.get("SIGNOFF_M4", "0")
+    try:
+        mode = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_M4 is {text!r}, not 0 or 1") from None
+    if mode not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_M4 is {text!r}, not 0 or 1")
+    return int(mode)
+
+
+def model_tone_phase_deg(params, settle_samples, *, seed=1):
+    """Phase of the model's tone in d (the cell's sign) less the input's, the agreement case."""
+    from model import figures as model_figures
+    from model import loop
+
+    points = model_figures.AGREEMENT_POINTS
+    tone_bin = model_figures.AGREEMENT_BIN
+    n = np.arange(settle_samples + points)
+    inputs = model_figures.AMPLITUDE_FS * params.vfs * np.sin(2.0 * np.pi * tone_bin * n / points)
+    decisions = -loop.simulate(params, inputs[None, :], [[seed, tone_bin, 0]]).bits[0, settle_samples:]
+    window = np.exp(-2j * np.pi * tone_bin * np.arange(points) / points)
+    tone, source = np.sum(decisions * window), np.sum(inputs[settle_samples:] * window)
+    return float(np.degrees(np.angle(tone / source)))
 
 
 def path_figures(gain_a, gain_b):
@@ -291,18 +370,29 @@ def path_figures(gain_a, gain_b):
             "leak_pct": 100 * (1 - gains.min())}
 
 
-def report(values, names):
+def report(values, names, prefix=""):
     lines = []
     for name in names:
         value = values.get(name)
         if value is None or not math.isfinite(value):
             raise BenchError(f"model gave no finite {name}")
-        lines.append(f"{name} = {value:.6g}")
+        lines.append(f"{prefix}{name} = {value:.6g}")
     print("\n".join(lines))
 
 
 # -- fourth-order cascade --------------------------------------------------------------
 
+# sndr_db, sndr_median_db, sndr_worst_bin   least and median SNDR at -6 dBFS over the band's odd bins, 3 seeds
+# dynamic_range_db, _median_db, _worst_bin  0 dB SNDR level to 0 dBFS, least and median over the tones
+# peak_v1_mv, peak_v2_mv                    largest state of each resonator at -6 dBFS
+# swing_margin_mv                           least OTA swing less peak state, of both resonators
+# overload_recovery_samples                 samples after 0 dBFS until both states are back near their peaks
+# overload_sndr_delta_db                    SNDR after overload less the undisturbed one, least over tones
+# overload_peak_v1_mv, overload_peak_v2_mv  largest states during the overload
+# railed_runs, unstable                     runs at -6 dBFS held at the clip, and 1 if any
+# k1, k2, dac2_mv                           measured gains, resonator 2's DAC level at its input
+# noise1_input_uv, noise1_uv, noise2_uv     state noise a sample, resonator 1 also referred to its input
+# dither2_mv, ota_swing_mv, cpu_s           comparator 2's dither, OTA swing, CPU of the whole bench
 CASCADE_NAMES = ["sndr_db", "sndr_median_db", "sndr_worst_bin", "dynamic_range_db", "dynamic_range_median_db",
                  "dynamic_range_worst_bin", "peak_v1_mv", "peak_v2_mv", "swing_margin_mv", "overload_recovery_samples",
                  "overload_sndr_delta_db", "overload_peak_v1_mv", "overload_peak_v2_mv", "railed_runs", "unstable",
@@ -316,14 +406,22 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def cascade_figures(params, folder):
-    """Figures of the cascade built from the second-order blocks, after its parameter file."""
+def cascade_figures(params, second, folder, prefix="", strict=True):
+    """Figures of the cascade built from both resonators' blocks, after its parameter file.
+
+    The model bench prints them with the prefix cascade_ beside the
+    second-order figures, and leaves an unstable loop to its row.
+    """
     from model import cascade
     from model import parameters as model_parameters
 
+    try:
+        built = cascade.measured(params, second, DAC2_RATIO)
+    except ValueError as error:
+        raise BenchError(f"cascade parameters: {error}") from None
     path = os.path.join(folder, "parameters4.json")
     with open(path, "w") as handle:
-        json.dump(dataclasses.asdict(cascade.planned(params)), handle, indent=1)
+        json.dump(dataclasses.asdict(built), handle, indent=1)
     try:
         planned = model_parameters.load(path)
     except model_parameters.ParameterError as error:
@@ -340,8 +438,8 @@ def cascade_figures(params, folder):
                   "noise2_uv": 1e6 * second.noise_v,
                   "dither2_mv": 1e3 * second.dither_fraction * model_parameters.peak_state_v(second.k, planned.vfs),
                   "ota_swing_mv": 1e3 * planned.swing_v, "cpu_s": cpu_seconds()})
-    report(found, CASCADE_NAMES)
-    if found["unstable"]:
+    report(found, CASCADE_NAMES, prefix)
+    if strict and found["unstable"]:
         raise BenchError(f"cascade: {found['railed_runs']} runs railed at -6 dBFS, the loop is unstable")
 
 
@@ -375,15 +473,26 @@ def main(argv=None):
             raise BenchError(f"parameters: {error}") from None
 
         if options.bench == "model4":
-            cascade_figures(params, folder)
+            cascade_figures(params, second_parameters(folder, environment), folder)
             return 0
 
         if options.bench == "agreement":
-            transistor = transistor_tone(folder, environment)
+            mode = mode_of(environment)
+            transistor = transistor_tone(folder, environment, mode)
+            if mode:
+                from model import cascade
+                try:
+                    params = cascade.measured(params, second_parameters(folder, environment), DAC2_RATIO)
+                except ValueError as error:
+                    raise BenchError(f"cascade parameters: {error}") from None
             model_tone = model_figures.agreement_tone_error_db(params, SETTLE_SAMPLES)
-            report({"transistor_tone_error_db": transistor, "model_tone_error_db": model_tone,
-                    "tone_delta_db": model_tone - transistor}, ["transistor_tone_error_db",
-                                                                "model_tone_error_db", "tone_delta_db"])
+            found = {"transistor_tone_error_db": transistor["tone_error_db"], "model_tone_error_db": model_tone,
+                     "tone_delta_db": model_tone - transistor["tone_error_db"],
+                     "transistor_tone_phase_deg": transistor["tone_phase_deg"],
+                     "model_tone_phase_deg": model_tone_phase_deg(params, SETTLE_SAMPLES),
+                     "power_mw": transistor["power_mw"], "valid_us": transistor["valid_us"],
+                     "settle_error_mv": transistor["settle_error_mv"]}
+            report(found, list(found))
             return 0
 
         # One seed a tone in a mismatch sample keeps the sample short
@@ -399,6 +508,11 @@ def main(argv=None):
                         "image_worst_bin", "image_median_dbfs", "peak_state_mv", "swing_margin_mv",
                         "path_gain_pct", "leak_pct", "gain_a", "gain_b", "cross_pct", "k", "offset_mv", "dither_mv",
                         "noise_uv", "ota_swing_mv"])
+
+        # The cascade shares resonator 1's block runs with the second-order
+        # figures, which saves those runs a corner in CI.
+        if options.bench == "model":
+            cascade_figures(params, second_parameters(folder, environment), folder, "cascade_", strict=False)
     except BenchError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1

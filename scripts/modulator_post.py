@@ -14,10 +14,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import spectrum  # noqa: E402
 
-REQUIRED_COLUMNS = ("time", "clk", "en", "valid", "dout", "power")
+REQUIRED_COLUMNS = ("time", "clk", "en", "valid", "dout", "mode", "vin", "power")
 SETTLE_PREFIX = "s_"
 QUIET_BEFORE_EDGE = 3e-9
 QUIET_CYCLES = 32
+REFERENCE_CYCLES = 64
+RECOVERY_MARGIN = 1.1
+# a state above this is an overload, not a -6 dBFS peak
+STATE_LIMIT = 0.5
 
 
 class WavesError(Exception):
@@ -102,6 +106,17 @@ def clock_edges(waves):
     return crossings(time, clock, threshold), crossings(time, clock, threshold, rising=False), threshold
 
 
+def fourth_order(waves, valid_time, threshold):
+    """True when the latched mode is high over the whole record after valid."""
+    after = waves["mode"][waves["time"] > valid_time]
+    if after.size == 0:
+        raise WavesError("the record ends at valid")
+    high = after > threshold
+    if not (np.all(high) or not np.any(high)):
+        raise WavesError("mode changes after valid")
+    return bool(high[0])
+
+
 def valid_cycle(rising_edges, valid_time):
     """Index of the clock rising edge at or just before valid rises."""
     started = np.nonzero(rising_edges <= valid_time)[0]
@@ -110,15 +125,33 @@ def valid_cycle(rising_edges, valid_time):
     return started[-1]
 
 
-def tone_error_db(waves, valid_time, falling_edges, threshold, amplitude, tone_bin, points):
-    sample_times = falling_edges[falling_edges > valid_time][:points]
-    if sample_times.size < points:
-        raise WavesError(f"only {sample_times.size} of {points} clock samples follow valid")
-    bits = np.where(np.interp(sample_times, waves["time"], waves["dout"]) > threshold, 1.0, -1.0)
+def sample_times(valid_time, edges, points):
+    times = edges[edges > valid_time][:points]
+    if times.size < points:
+        raise WavesError(f"only {times.size} of {points} clock samples follow valid")
+    return times
+
+
+def read_bits(waves, times, threshold):
+    return np.where(np.interp(times, waves["time"], waves["dout"]) > threshold, 1.0, -1.0)
+
+
+def tone_error_db(waves, valid_time, edges, threshold, amplitude, tone_bin, points):
+    bits = read_bits(waves, sample_times(valid_time, edges, points), threshold)
     try:
         return spectrum.tone_error_db(bits, amplitude, tone_bin)
     except spectrum.SpectrumError as error:
         raise WavesError(f"tone: {error}") from None
+
+
+def tone_phase_deg(waves, times, bits, tone_bin):
+    """Phase of the bitstream's tone less that of the input, read at the same edges."""
+    samples = np.interp(times, waves["time"], waves["vin"])
+    window = np.exp(-2j * np.pi * tone_bin * np.arange(times.size) / times.size)
+    tone, source = np.sum(bits * window), np.sum(samples * window)
+    if not abs(source) > 1e-3 * np.max(np.abs(samples)) * times.size or abs(tone) == 0:
+        raise WavesError("no tone on the input or in the bits at the tone bin")
+    return float(np.degrees(np.angle(tone / source)))
 
 
 def settle_error_mv(waves, rising_edges, first):
@@ -150,13 +183,59 @@ def power_mw(waves, rising_edges, first, cycles):
     return 1e3 * energy / (stop - start)
 
 
+def recovery(waves, rising_edges):
+    """Cycles after the burst until both states stay within 10% of their later peaks."""
+    for name in ("v1", "v2"):
+        if name not in waves:
+            raise WavesError(f"no column '{name}' beside the overload column")
+    time, burst = waves["time"], np.abs(waves["overload"])
+    if not np.max(burst) > 0:
+        raise WavesError("the overload burst is silent")
+    return_time = time[np.nonzero(burst > 1e-3 * np.max(burst))[0][-1]]
+
+    edges = rising_edges[rising_edges > return_time]
+    if edges.size < 2 * REFERENCE_CYCLES + 1:
+        raise WavesError(f"only {max(edges.size - 1, 0)} cycles follow the burst, "
+                         f"fewer than {2 * REFERENCE_CYCLES}")
+    starts = np.searchsorted(time, edges)
+    peaks = [np.maximum.reduceat(np.abs(waves[name]), starts)[:-1] for name in ("v1", "v2")]
+
+    # The reference is the -6 dBFS peak, taken over the last cycles of the
+    # record. A state still in overload there would make its own reference,
+    # so a reference above STATE_LIMIT counts as no recovery.
+    settled = np.ones(peaks[0].size, dtype=bool)
+    references = []
+    for peak in peaks:
+        reference = np.max(peak[-REFERENCE_CYCLES:])
+        references.append(reference)
+        settled &= peak <= RECOVERY_MARGIN * reference
+    outside = np.nonzero(~settled)[0]
+    cycles = 0 if outside.size == 0 else outside[-1] + 1
+    return {
+        "recovery_samples": cycles,
+        "recovered":        int(cycles <= peaks[0].size - REFERENCE_CYCLES
+                                and max(references) <= STATE_LIMIT),
+        "peak_v1_mv":       1e3 * references[0],
+        "peak_v2_mv":       1e3 * references[1],
+    }
+
+
 def figures(waves, amplitude, tone_bin, points):
     enable_time, valid_time = wake_up(waves)
     rising_edges, falling_edges, threshold = clock_edges(waves)
     first = valid_cycle(rising_edges, valid_time)
+    if "overload" in waves:
+        return {"valid_us": 1e6 * (valid_time - enable_time), **recovery(waves, rising_edges)}
+
+    # The bit register takes phi1 in the second-order mode and phi2 in the
+    # fourth-order mode, so the bits are read at the opposite clock edge.
+    edges = rising_edges if fourth_order(waves, valid_time, threshold) else falling_edges
+    times = sample_times(valid_time, edges, points)
+    bits = read_bits(waves, times, threshold)
     return {
         "valid_us":        1e6 * (valid_time - enable_time),
-        "tone_error_db":   tone_error_db(waves, valid_time, falling_edges, threshold, amplitude, tone_bin, points),
+        "tone_error_db":   tone_error_db(waves, valid_time, edges, threshold, amplitude, tone_bin, points),
+        "tone_phase_deg":  tone_phase_deg(waves, times, bits, tone_bin),
         "settle_error_mv": settle_error_mv(waves, rising_edges, first),
         "power_mw":        power_mw(waves, rising_edges, first, points),
     }
@@ -183,7 +262,7 @@ def main(arguments=None):
         return 1
 
     for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

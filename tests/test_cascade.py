@@ -217,10 +217,32 @@ def test_bench_fails_on_an_unstable_loop(monkeypatch, tmp_path, bench_tt, capsys
                              railed_runs=768, unstable=1)
     monkeypatch.setattr(cascade, "all_figures", lambda params: dict(figures_of_broken))
     with pytest.raises(model_bench.BenchError, match="768 runs railed"):
-        model_bench.cascade_figures(bench_tt, str(tmp_path))
+        model_bench.cascade_figures(bench_tt, SECOND, str(tmp_path))
     printed = capsys.readouterr().out
-    assert "unstable = 1" in printed and "resonator 2 a copy of resonator 1" in printed
+    assert "unstable = 1" in printed and "resonator 2 from its own path and noise runs" in printed
     assert parameters.load(tmp_path / "parameters4.json").fourth_order
+
+
+# resonator 2's own block figures, unequal paths
+SECOND = {"k": 0.502, "gain_a": 0.996, "gain_b": 0.992, "cross": 0.004, "gain_state_v": 0.151, "noise_v": 557e-6}
+
+
+def test_measured_set(bench_tt):
+    built = cascade.measured(bench_tt, SECOND, 1 / 3)
+    second = built.resonator2
+    # resonator 1 is kept as measured
+    assert (built.k, built.noise_v, built.gain_a) == (bench_tt.k, bench_tt.noise_v, bench_tt.gain_a)
+    assert (second.k, second.gain_a, second.gain_b, second.noise_v) == (0.502, 0.996, 0.992, 557e-6)
+    assert second.dac_v == pytest.approx(bench_tt.vfs / 3)
+    # shared OTA and comparator: same volts, dither rescaled to k2
+    assert (second.swing_v, second.offset_v, second.gain_curve) == (bench_tt.swing_v, bench_tt.offset_v,
+                                                                    bench_tt.gain_curve)
+    dither_v = bench_tt.dither_fraction * bench_tt.peak_state_v
+    assert second.dither_fraction * parameters.peak_state_v(0.502, bench_tt.vfs) == pytest.approx(dither_v)
+    with pytest.raises(CascadeError):
+        cascade.measured(built, SECOND, 1 / 3)
+    with pytest.raises(CascadeError, match="noise_v"):
+        cascade.measured(bench_tt, {name: value for name, value in SECOND.items() if name != "noise_v"}, 1 / 3)
 
 
 def test_summary_in_either_order():

@@ -19,11 +19,11 @@ def read_case(name):
 
 # -- figures -----------------------------------------------------------------
 def test_passing_run():
-    assert read_case("passing.log") == {"checks": 15451, "failures": 0}
+    assert read_case("passing.log") == {"checks": 44221, "failures": 0}
 
 
 def test_failing_run():
-    assert read_case("failing.log")["failures"] == 177
+    assert read_case("failing.log")["failures"] == 832
 
 
 @pytest.mark.parametrize("name", ["missing.log", "twice.log", "garbled.log", "no_checks.log"])

@@ -195,3 +195,60 @@ def test_run_folder_rejects_a_missing_folder(tmp_path):
     with pytest.raises(model_bench.BenchError):
         model_bench.run_folder({"SIGNOFF_DIR": str(tmp_path / "gone"), "SIGNOFF_HEADER": "h",
                                 "SIGNOFF_NETLIST": "n"})
+
+
+def test_compose_places_settings_after_the_deck(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = model_bench.compose(os.path.join(CASES, "deck.sp"), case("header.spice"), case("netlist.spice"), ROOT,
+                               {"stage": 2})
+    lines = text.splitlines()
+    assert lines[-3:] == ["Xtop a b level", ".param stage=2", ".end"]
+
+
+def test_compose_settings_need_an_end(monkeypatch, tmp_path):
+    (tmp_path / "open.sp").write_text("title\nR1 a 0 1k\n")
+    (tmp_path / "netlist.spice").write_text(".subckt cell a\n.ends\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(model_bench.BenchError, match="no .end"):
+        model_bench.compose("open.sp", "header.spice", "netlist.spice", str(tmp_path), {"stage": 2})
+
+
+def test_second_input_gain_uses_the_dac_ratio():
+    # a packet of 0.3 V at the input of resonator 2 leaves 0.15 V at k2 = 0.5
+    segments = [[(0.0, "B", 0.15), (1.0, "A", 0.0)], [(2.0, "A", -0.15), (3.0, "B", 0.05)]]
+    assert model_bench.input_gain(segments, {0}, model_bench.PACKET_V * model_bench.DAC2_RATIO) == pytest.approx(0.5)
+    assert model_bench.packet_state(segments, {0}) == pytest.approx(0.15)
+    assert model_bench.SECOND_SEGMENTS[0] - model_bench.PATH_SEGMENTS[0] == pytest.approx(25e-9)
+
+
+# -- agreement in either mode ------------------------------------------------------
+
+def test_mode_of_reads_0_and_1_and_refuses_others():
+    assert model_bench.mode_of({}) == 0
+    assert model_bench.mode_of({"SIGNOFF_M4": "1.0"}) == 1
+    assert model_bench.mode_of({"SIGNOFF_M4": "0"}) == 0
+    for garbled in ("2", "yes", ""):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.mode_of({"SIGNOFF_M4": garbled})
+
+
+def test_model_tone_phase_of_a_one_sample_delay(monkeypatch):
+    from model import loop
+
+    class Params:
+        vfs = 0.6
+
+    def delayed(params, inputs, seeds, **_):
+        # bits are -d, so d is the input one sample late
+        return loop.Run(bits=-np.roll(inputs, 1, axis=1), state=None, state2=None)
+
+    monkeypatch.setattr(loop, "simulate", delayed)
+    late = model_bench.model_tone_phase_deg(Params(), 14)
+    assert late == pytest.approx(-360.0 * 65 / 256, abs=0.5)
+
+    def inverted(params, inputs, seeds, **_):
+        return loop.Run(bits=np.roll(inputs, 1, axis=1), state=None, state2=None)
+
+    monkeypatch.setattr(loop, "simulate", inverted)
+    assert model_bench.model_tone_phase_deg(Params(), 14) == pytest.approx(180.0 - 360.0 * 65 / 256, abs=0.5)

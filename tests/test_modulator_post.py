@@ -21,11 +21,12 @@ VALID_DELAY = 0.3e-9
 VALID_CYCLE = 30
 POINTS = 256
 TONE_BIN = 65
+BITS_PHASE = 0.3
 
 
 # -- synthetic bench ---------------------------------------------------------
 
-def bandpass_bits(amplitude, count, phase=0.3):
+def bandpass_bits(amplitude, count, phase=BITS_PHASE):
     """1-bit error-feedback modulator with NTF 1 + z^-2, so bin 65 is nearly noise-free."""
     n = np.arange(count)
     signal = amplitude * np.sin(2 * np.pi * TONE_BIN * n / POINTS + phase)
@@ -49,12 +50,15 @@ def step_wave(times, levels, start_level):
 
 
 def make_waves(path, *, cycles=320, tone_amplitude=0.5, late_amplitude=None, settle=None,
-               power_levels=(5e-3, 1e-3, 2e-3), valid_rises=True, columns=None, seed=1):
+               power_levels=(5e-3, 1e-3, 2e-3), valid_rises=True, columns=None, seed=1,
+               mode=0, mode_change=False, input_phase=BITS_PHASE - np.pi / 3, input_amplitude=0.3,
+               recovery=None, burst_level=0.3):
     """Write a waves file and return the answers it was built for.
 
-    dout holds the falling-edge bit from 10 ns to 40 ns of each cycle, and the
-    bit of late_amplitude from 40 ns to 10 ns of the next, where a rising edge
-    would look.
+    In mode 0, dout holds the falling-edge bit from 10 ns to 40 ns of each
+    cycle, and the bit of late_amplitude from 40 ns to 10 ns of the next, where
+    a rising edge would look. Mode 1 swaps the two windows. vin is a sine whose
+    phase at the sampling edges is input_phase against the bits' BITS_PHASE.
     """
     rng = np.random.default_rng(seed)
     rising = FIRST_EDGE + PERIOD * np.arange(cycles)
@@ -73,9 +77,44 @@ def make_waves(path, *, cycles=320, tone_amplitude=0.5, late_amplitude=None, set
     late = sampled.copy()
     if late_amplitude is not None:
         late[valid_edge:] = bandpass_bits(late_amplitude, cycles - valid_edge)
+    if mode:
+        # the first rising edge after valid falls in the late window of the valid cycle
+        sampled, late = late, sampled
     dout_times = np.ravel(np.column_stack([rising + 10e-9, rising + 40e-9]))
     dout_levels = np.ravel(np.column_stack([sampled, late])) * VDDD / 2 + VDDD / 2
     waves["dout"] = step_wave(dout_times, dout_levels, VDDD)
+
+    # mode: latched before enable; mode_change flips it 40 cycles after valid
+    mode_level = VDDD if mode else 0.0
+    if mode_change:
+        waves["mode"] = step_wave([rising[valid_edge + 40]], [VDDD - mode_level], mode_level)
+    else:
+        waves["mode"] = step_wave([], [], mode_level)
+
+    # input: sampled at the first edge after valid with input_phase
+    first_sample = rising[valid_edge + 1] if mode else rising[valid_edge] + PERIOD / 2
+    frequency = TONE_BIN / (POINTS * PERIOD)
+    sine_time = np.linspace(0.0, rising[-1] + PERIOD, 40 * cycles)
+    waves["vin"] = (sine_time, input_amplitude * np.sin(
+        2 * np.pi * frequency * (sine_time - first_sample) + input_phase))
+
+    # overload: a burst for 64 cycles from the valid edge; each state then
+    # peaks at 0.6 V in every cycle until its own recovery, and under 0.37 V after
+    extra = []
+    if recovery is not None:
+        end = rising[valid_edge + 64] - 20e-9
+        burst_time = np.linspace(rising[valid_edge], end, 64 * 40)
+        waves["overload"] = (np.concatenate(([0.0], burst_time, [end + 1e-12])), np.concatenate(
+            ([0.0], burst_level * np.sin(2 * np.pi * 5e6 * burst_time), [0.0])))
+        after = np.arange(cycles - valid_edge - 65)
+        edges = rising[valid_edge + 64:valid_edge + 64 + after.size]
+        for name, cycles_out in zip(("v1", "v2"), recovery):
+            levels = np.where(after < cycles_out, 0.6, 0.35 * (1 + 0.05 * np.sin(after)))
+            levels = levels * (-1.0) ** after
+            times = np.ravel(np.column_stack([edges + 1e-9, edges + 25e-9, edges + 49e-9]))
+            values = np.ravel(np.column_stack([0 * levels, levels, 0 * levels]))
+            waves[name] = (np.concatenate(([0.0], times)), np.concatenate(([0.6], values)))
+        extra = ["overload", "v1", "v2"]
 
     # power: a high level outside the window, two levels for half of it each,
     # with ramps that end or start at the clock crossings bounding it
@@ -104,7 +143,7 @@ def make_waves(path, *, cycles=320, tone_amplitude=0.5, late_amplitude=None, set
     time = np.unique(np.concatenate(grid))
     time = time[time <= end]
 
-    names = ["time", "clk", "en", "valid", "dout", "power"] + list(settle)
+    names = ["time", "clk", "en", "valid", "dout", "mode", "vin", "power"] + extra + list(settle)
     table = {"time": time}
     for name in names[1:]:
         table[name] = np.interp(time, *waves[name])
@@ -116,6 +155,7 @@ def make_waves(path, *, cycles=320, tone_amplitude=0.5, late_amplitude=None, set
             handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
 
     return {
+        "tone_phase_deg": np.degrees(BITS_PHASE - input_phase),
         "valid_us": 1e6 * (valid_time - ENABLE_EDGE),
         "power_mw": 1e3 * (first_half + second_half) / 2,
         "settle_error_mv": 1e3 * max(abs(error) for error in settle.values()),
@@ -156,9 +196,10 @@ def test_bandpass_bits_carry_the_tone():
 def test_known_answers(tmp_path):
     answers = make_waves(tmp_path / "waves.txt")
     values = figures_of(tmp_path / "waves.txt")
-    assert set(values) == {"valid_us", "tone_error_db", "settle_error_mv", "power_mw"}
+    assert set(values) == {"valid_us", "tone_error_db", "tone_phase_deg", "settle_error_mv", "power_mw"}
     assert values["valid_us"] == pytest.approx(answers["valid_us"], abs=1e-4)
     assert values["tone_error_db"] == pytest.approx(0.0, abs=0.2)
+    assert values["tone_phase_deg"] == pytest.approx(60.0, abs=2.0)
     assert values["settle_error_mv"] == pytest.approx(answers["settle_error_mv"], abs=1e-3)
     assert values["power_mw"] == pytest.approx(answers["power_mw"], abs=1e-4)
 
@@ -180,9 +221,58 @@ def test_falling_edge_is_sampled(tmp_path, falling, rising, expected):
     assert figures_of(tmp_path / "waves.txt")["tone_error_db"] == pytest.approx(expected, abs=0.2)
 
 
+@pytest.mark.parametrize("mode, falling, rising, expected", [
+    (1, 0.5, 0.25, -6.02), (1, 0.25, 0.5, 0.0), (0, 0.25, 0.5, -6.02)])
+def test_fourth_order_mode_is_sampled_at_the_rising_edge(tmp_path, mode, falling, rising, expected):
+    # make_waves puts tone_amplitude on the edge that the mode reads
+    tone, late = (rising, falling) if mode else (falling, rising)
+    make_waves(tmp_path / "waves.txt", mode=mode, tone_amplitude=tone, late_amplitude=late)
+    assert figures_of(tmp_path / "waves.txt")["tone_error_db"] == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("lag_deg", [60.0, -120.0, 150.0])
+def test_tone_phase_against_the_input(tmp_path, mode, lag_deg):
+    make_waves(tmp_path / "waves.txt", mode=mode, input_phase=BITS_PHASE - np.radians(lag_deg))
+    assert figures_of(tmp_path / "waves.txt")["tone_phase_deg"] == pytest.approx(lag_deg, abs=2.0)
+
+
+def test_tone_phase_ignores_the_input_amplitude(tmp_path):
+    make_waves(tmp_path / "waves.txt", input_amplitude=0.03)
+    assert figures_of(tmp_path / "waves.txt")["tone_phase_deg"] == pytest.approx(60.0, abs=2.0)
+
+
+@pytest.mark.parametrize("recovery, expected", [((5, 12), 12), ((12, 5), 12), ((0, 0), 0)])
+def test_recovery_after_the_burst(tmp_path, recovery, expected):
+    make_waves(tmp_path / "waves.txt", recovery=recovery)
+    values = figures_of(tmp_path / "waves.txt")
+    assert set(values) == {"valid_us", "recovery_samples", "recovered", "peak_v1_mv", "peak_v2_mv"}
+    assert values["recovery_samples"] == expected
+    assert values["recovered"] == 1
+    assert values["peak_v1_mv"] == pytest.approx(367.5, abs=1.0)
+
+
+@pytest.mark.parametrize("recovery", [(3, 200), (200, 3), (400, 400)])
+def test_late_recovery_is_not_recovered(tmp_path, recovery):
+    # the last of these never recovers, so its states set their own reference
+    make_waves(tmp_path / "waves.txt", recovery=recovery)
+    assert figures_of(tmp_path / "waves.txt")["recovered"] == 0
+
+
+def test_silent_burst_fails(tmp_path):
+    make_waves(tmp_path / "waves.txt", recovery=(5, 5), burst_level=0.0)
+    assert_fails(tmp_path / "waves.txt", "burst is silent")
+
+
+def test_short_record_after_the_burst_fails(tmp_path):
+    make_waves(tmp_path / "waves.txt", recovery=(5, 5), cycles=200)
+    assert_fails(tmp_path / "waves.txt", "cycles follow the burst")
+
+
 def test_bin_option(tmp_path):
+    # the input carries no tone at bin 63, so the phase has no reference
     make_waves(tmp_path / "waves.txt")
-    assert figures_of(tmp_path / "waves.txt", "--bin", 63)["tone_error_db"] < -20
+    assert_fails(tmp_path / "waves.txt", "no tone on the input", "--bin", 63)
 
 
 @pytest.mark.parametrize("settle, worst", [
@@ -216,16 +306,18 @@ def test_missing_file_fails(tmp_path):
     assert_fails(tmp_path / "absent.txt", "cannot read")
 
 
-@pytest.mark.parametrize("dropped", ["time", "clk", "en", "valid", "dout", "power"])
+ALL_COLUMNS = ["time", "clk", "en", "valid", "dout", "mode", "vin", "power"]
+
+
+@pytest.mark.parametrize("dropped", ALL_COLUMNS)
 def test_missing_column_fails(tmp_path, dropped):
-    columns = [name for name in ["time", "clk", "en", "valid", "dout", "power", "s_vcmo"] if name != dropped]
+    columns = [name for name in ALL_COLUMNS + ["s_vcmo"] if name != dropped]
     make_waves(tmp_path / "waves.txt", settle={"s_vcmo": 0.001}, columns=columns)
     assert_fails(tmp_path / "waves.txt", f"no column '{dropped}'")
 
 
 def test_no_settle_column_fails(tmp_path):
-    make_waves(tmp_path / "waves.txt", settle={"s_vcmo": 0.001},
-               columns=["time", "clk", "en", "valid", "dout", "power"])
+    make_waves(tmp_path / "waves.txt", settle={"s_vcmo": 0.001}, columns=ALL_COLUMNS)
     assert_fails(tmp_path / "waves.txt", "no column starting with")
 
 
@@ -242,6 +334,16 @@ def test_garbled_line_fails(tmp_path, garble):
     lines[len(lines) // 2] = garble(lines[len(lines) // 2])
     path.write_text("\n".join(lines) + "\n")
     assert_fails(path, f"waves.txt:{len(lines) // 2 + 1}:")
+
+
+def test_mode_change_after_valid_fails(tmp_path):
+    make_waves(tmp_path / "waves.txt", mode_change=True)
+    assert_fails(tmp_path / "waves.txt", "mode changes after valid")
+
+
+def test_silent_input_fails(tmp_path):
+    make_waves(tmp_path / "waves.txt", input_amplitude=0.0)
+    assert_fails(tmp_path / "waves.txt", "no tone on the input")
 
 
 def test_no_valid_rise_fails(tmp_path):

@@ -46,10 +46,17 @@ def test_paths_in_order():
     assert paths == [("max", 39.2839), ("max", 38.8545), ("min", 9.9299), ("min", 0.3705)]
 
 
+# A path launched at the falling edge (clock clk') reads as any other.
+def test_falling_edge_path():
+    paths = sequencer_flow.read_paths(case("slow_falling_edge.rpt"), "slow")
+    assert paths == [("max", 14.6160), ("max", 13.7414), ("min", 10.0358), ("min", 0.3323)]
+
+
 @pytest.mark.parametrize("name, corner, setup, hold", [
-    ("slow.rpt",       "slow", 38.8545, 0.3705),
-    ("fast.rpt",       "fast", 39.4135, 0.1237),
-    ("fast_setup.rpt", "fast", -0.4210, 0.1237),
+    ("slow.rpt",              "slow", 38.8545, 0.3705),
+    ("fast.rpt",              "fast", 39.4135, 0.1237),
+    ("fast_setup.rpt",        "fast", -0.4210, 0.1237),
+    ("slow_falling_edge.rpt", "slow", 13.7414, 0.3323),
 ])
 def test_corner_slacks(tmp_path, name, corner, setup, hold):
     shutil.copy(case(name), tmp_path / f"6_finish_{corner}.rpt")

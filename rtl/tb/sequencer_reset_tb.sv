@@ -12,13 +12,17 @@ module sequencer_reset_tb;
 
     logic clk      = 1'b0;
     logic en_async = 1'bx;
+    logic m4       = 1'bx;
     logic clock_on = 1'b1;
     logic judged   = 1'b0;
 
     logic pd;
+    logic pd1;
+    logic pd2;
     logic rst;
     logic valid;
     logic dither;
+    logic mode;
 
     int checks          = 0;
     int unknown_outputs = 0;
@@ -27,10 +31,14 @@ module sequencer_reset_tb;
     sequencer dut (
         .clk      (clk),
         .en_async (en_async),
+        .m4       (m4),
         .pd       (pd),
+        .pd1      (pd1),
+        .pd2      (pd2),
         .rst      (rst),
         .valid    (valid),
-        .dither   (dither)
+        .dither   (dither),
+        .mode     (mode)
     );
 
     // ========================================================================
@@ -47,16 +55,17 @@ module sequencer_reset_tb;
 
     task automatic check();
         int count;
-        count = unknown(pd) + unknown(rst) + unknown(valid) + unknown(dither);
+        count = unknown(pd) + unknown(pd1) + unknown(pd2) + unknown(rst) + unknown(valid) +
+                unknown(dither) + unknown(mode);
         checks = checks + 1;
         unknown_outputs = unknown_outputs + count;
         if (count != 0 && unknown_outputs <= REPORTED)
-            $display("unknown output at %0t ns: pd %b rst %b valid %b dither %b",
-                     $realtime, pd, rst, valid, dither);
+            $display("unknown output at %0.2f ns: pd %b pd1 %b pd2 %b rst %b valid %b dither %b mode %b",
+                     $realtime, pd, pd1, pd2, rst, valid, dither, mode);
     endtask
 
-    // From the first fall of EN on, every edge of clk or EN is checked.
-    always @(clk or en_async)
+    // From the first fall of EN on, every edge of clk, EN or M4 is checked.
+    always @(clk or en_async or m4)
         if (judged)
             fork
                 begin
@@ -72,28 +81,42 @@ module sequencer_reset_tb;
     // Checks pause until the next fall of EN.
     task automatic poison();
         judged = 1'b0;
-        force dut.armed = 1'bx;
-        force dut.pd    = 1'bx;
-        force dut.cycle = 5'bx;
-        force dut.rst   = 1'bx;
-        force dut.valid = 1'bx;
-        force dut.prbs  = 31'bx;
+        force dut.armed       = 1'bx;
+        force dut.pd          = 1'bx;
+        force dut.pd1         = 1'bx;
+        force dut.pd2         = 1'bx;
+        force dut.mode        = 1'bx;
+        force dut.m4_meta     = 1'bx;
+        force dut.m4_sync     = 1'bx;
+        force dut.cycle       = 5'bx;
+        force dut.rst         = 1'bx;
+        force dut.valid       = 1'bx;
+        force dut.prbs        = 31'bx;
+        force dut.dither_fall = 1'bx;
         #1;
         release dut.armed;
         release dut.pd;
+        release dut.pd1;
+        release dut.pd2;
+        release dut.mode;
+        release dut.m4_meta;
+        release dut.m4_sync;
         release dut.cycle;
         release dut.rst;
         release dut.valid;
         release dut.prbs;
+        release dut.dither_fall;
     endtask
 
     task automatic cycles(int count);
         repeat (count) @(posedge clk);
     endtask
 
-    // EN falls, checked at once and again before any clock edge, then the
-    // wake-up runs past VALID.
-    task automatic reset_and_wake();
+    // EN falls, checked at once and again before any clock edge, then M4
+    // takes the level given and the wake-up runs past VALID. An unknown M4
+    // may only pass unseen while EN is low, so it is defined two edges
+    // before EN rises.
+    task automatic reset_and_wake(logic level);
         #3 en_async = 1'b0;
         judged = 1'b1;
         #5 check();
@@ -101,7 +124,9 @@ module sequencer_reset_tb;
             #200 check();
             #7 clock_on = 1'b1;
         end
-        cycles(3);
+        cycles(1);
+        #9 m4 = level;
+        cycles(2);
         #11 en_async = 1'b1;
         cycles(36);
     endtask
@@ -110,27 +135,27 @@ module sequencer_reset_tb;
     // Stimulus
     // ========================================================================
     initial begin
-        // power-up: registers and EN unknown, clock running
+        // power-up: registers, EN and M4 unknown, clock running
         cycles(3);
-        reset_and_wake();
+        reset_and_wake(1'b1);
 
         // x loaded while enabled, EN falling with the clock stopped low
         cycles(5);
         #5 poison();
         cycles(2);
         @(negedge clk) clock_on = 1'b0;
-        reset_and_wake();
+        reset_and_wake(1'b0);
 
         // the same with the clock stopped high
         cycles(20);
         #5 poison();
         @(posedge clk) clock_on = 1'b0;
-        reset_and_wake();
+        reset_and_wake(1'b1);
 
         // x loaded after VALID, clock running
         #5 poison();
         cycles(4);
-        reset_and_wake();
+        reset_and_wake(1'b0);
 
         // x loaded during the wake-up, EN falling soon after
         en_async = 1'b0;
@@ -138,7 +163,13 @@ module sequencer_reset_tb;
         #9 en_async = 1'b1;
         cycles(10);
         #5 poison();
-        reset_and_wake();
+        reset_and_wake(1'b1);
+
+        // M4 unknown again with EN low
+        en_async = 1'b0;
+        m4 = 1'bx;
+        cycles(4);
+        reset_and_wake(1'b0);
 
         $display("reset_checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
