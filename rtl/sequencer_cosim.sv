@@ -68,16 +68,19 @@ module sequencer_cosim (
     logic dither_late;
     assign #22 dither_late = dither;
 
-    // The reset release at the rising edge stopped the power-down runs with
-    // the same time reversal once resonator 2 was in the netlist, so rst
-    // leaves at the dither's point of the cycle too.
+    // Once resonator 2 was in the netlist, the reset release and the rise of
+    // valid at the rising edge stopped runs with the same time reversal, so
+    // rst and valid leave at the dither's point of the cycle too. Benches
+    // read valid 22 ns late.
     logic rst_late;
+    logic valid_late;
     assign #22 rst_late = rst;
+    assign #22 valid_late = valid;
 
     // -- outputs --------------------------------------------------------------
     // d_cosim drives 0 until Icarus first runs, at the first input change.
     // The power-downs and rst leave inverted, so that 0 already means powered
     // down and reset. mode at 0 is the second-order mode.
-    assign out = {!pd, !rst_late, valid, dither_late, !pd1, !pd2, mode};
+    assign out = {!pd, !rst_late, valid_late, dither_late, !pd1, !pd2, mode};
 
 endmodule
