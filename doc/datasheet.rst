@@ -232,3 +232,76 @@ noise analysis and its devices are silent in transient, so the sampled kT/C
 of Ci and of the DAC capacitor and the OTA's noise at the integrating-phase
 feedback factor are folded into one state noise a sample, which the model
 injects as a seeded sequence. The comparator and OTA offsets are untrimmed.
+
+9. Fourth-order mode
+--------------------
+
+With M4 high, a second resonator follows the first, so that each path
+becomes a second-order modulator with NTF(z) = (1 + z^-2)^2 and the notch
+stays at fs/4. Resonator 2 is the same cell with its phi1 and phi2 swapped.
+It samples resonator 1's output while resonator 1 integrates, integrates in
+phi2 with k2 = 0.5, and feeds back a DAC of k1 times its input capacitor.
+Resonator 1 runs at k1 = 1/3 in both modes. Comparator 2 decides on
+resonator 2 as phi2 ends, the decision is chosen in logic, and both DAC
+registers then capture on the phi2 edge. Resonator 2 has its own phase
+generator, and its OTA takes the shared bias through switches, so that PD2
+holds all of it still and unbiased in the second-order mode. The loop
+equations and the sizes are given in the design note of the mode (Fourth-order
+mode, sections 1 and 2).
+
+The mode is selected while the macro is powered down (section 6). Its
+figures are given below over the five corners, with the sources and runs of
+section 4. "Fast" is ``make modulator4-fast``, which runs the whole circuit in
+the mode at ff_hot and ff_cold outside CI.
+
+==============================================  =======  =======  =======  =====  ==========================  ==========
+Parameter                                       Minimum  Typical  Maximum  Unit   Source                      Run
+==============================================  =======  =======  =======  =====  ==========================  ==========
+SNDR at -6 dBFS, least over the band            58.67    59.70    60.43    dB     model                       CI
+SNDR at -6 dBFS, median over the band           59.36    60.49    61.26    dB     model                       CI
+Dynamic range (0 dB SNDR level to 0 dBFS)       64.51    65.69    66.66    dB     model                       CI
+Peak states V1 / V2 at -6 dBFS                           479/469  501/488  mV     model                       CI
+Swing margin, the smaller of both resonators    71.8     232               mV     model, transistors          CI
+Samples to recover after 1,000 at 0 dBFS        7        11       17              model                       CI
+Resonator 1's input-referred noise a sample     1349     1509     1722     uV     transistors, ``.noise``     CI
+Tone error at 5.078125 MHz, -6 dBFS             -0.029   -0.011   -0.009   dB     transistors                 CI, fast
+Model less transistor tone at tt                         -0.017            dB     model, transistors          CI
+Tone phase, transistors and model at tt                  177/-91           deg    model, transistors          CI
+Power at tt                                              1.058             mW     transistors                 CI
+EN to VALID                                     1.497    1.497    1.497    us     transistors                 CI, fast
+Settling error when VALID rises                          2.20     3.32     mV     transistors                 CI, fast
+Resonator 1's settling with resonator 2's load  11.85    13.36    16.22    ns     transistors                 CI
+Resonator 1's phase margin with that load       72.9     82.5     82.9     deg    transistors                 CI
+OTA2 phase margin, integrating phase            70.2     79.2     80.0     deg    transistors                 CI
+Power-down current, VDDA, at ff_hot                               0.870    uA     transistors                 CI
+Link gain (k2 = 0.5)                            0.496    0.496    0.505           transistors                 CI
+Resonator 2's DAC against k1 k2 VFS             0.998    0.999    1.000           transistors                 CI
+==============================================  =======  =======  =======  =====  ==========================  ==========
+
+The power of each mode at tt is given in the following table.
+
+==========================  ===========  ========================================
+Mode                        Power at tt  Run
+==========================  ===========  ========================================
+Second order (M4 low)       0.553 mW     CI, ``modulator`` at tt
+Fourth order (M4 high)      1.058 mW     CI, ``agreement`` at tt with M4 high
+Second order, before M4     0.552 mW     ``signoff sim`` on the commit "CF output switches as tgates with their well port on the output, the same devices"
+==========================  ===========  ========================================
+
+The least SNDR and the dynamic range miss the mode's 62 and 66 dB at every
+corner. Both are set by the thermal noise of resonator 1, whose input-referred
+noise a sample is 1.35 to 1.72 mV (ff_cold to ss_cold) where about 1.07 mV is needed (Design failures,
+section 29). Quantisation noise alone would give about 69 dB. The spectrum
+and the SNDR against input level below are the model's at tt, drawn by
+``scripts/mode_plots.py`` (``make mode-plots``) from the cascade parameters
+of a ``model4`` run at tt on the circuits of the commit "Fourth-order mode on transistors: pin M4 in the sequencer, resonator 2 with its own phases and OTA bias gates, comparator 2, mode rows and the DC-step bench".
+
+.. image:: plots/spectrum4.png
+
+.. image:: plots/sndr_level4.png
+
+The loop is stable up to about -3 dBFS, where the SNDR peaks at 63 dB in the
+figure above. After 1,000 samples at 0 dBFS, the model's states return within
+7 to 17 samples at every corner. On transistors at tt, 64 samples
+at 0 dBFS with 128 of recovery (``make overload4-burst``) left both states
+within 10% of their later -6 dBFS peaks after 31 samples.

@@ -721,14 +721,22 @@ VBN through tgates opened by PD2, and its own lines are clamped to VDDA and
 VSS as the bias block clamps its lines in power-down. The second-order mode
 then drew 0.553 mW at tt (``signoff sim ... modulator --corner tt``).
 
-28. Power-down runs stopped by a time reversal at the reset release
--------------------------------------------------------------------
+28. Runs stopped by a time reversal at the reset release and at VALID
+---------------------------------------------------------------------
 
 With resonator 2 in the netlist, ``powerdown`` at ff_hot stopped in both modes
 with "time reversal in Icarus Shim VPI" at each release of RST, 775 ns after
 each enable, at a rising clock edge. A 0.5 ns step limit did not help. The
 co-simulated sequencer now sends RST out 22 ns after the edge, as it does the
 dither (entry 19), which moves the release to the end of phi1 in both modes.
+The CI run on the commit "Fourth-order mode on transistors: pin M4 in the
+sequencer, resonator 2 with its own phases and OTA bias gates, comparator 2,
+mode rows and the DC-step bench" was stopped once its second-order
+whole-circuit run at ff_hot had ended with the same error at 1.575 us, the
+rising edge at which VALID rises; ``make modulator4-fast`` ended so at ff_hot
+in the fourth-order mode. VALID now leaves the
+wrapper 22 ns after the edge as well, so the benches read the wake-up 22 ns
+later than the logic makes it (1.497 us instead of 1.475 us).
 
 29. Resonator 1's noise does not follow its capacitors
 -------------------------------------------------------

@@ -182,6 +182,13 @@ parts, not a simulation of a resized resonator, and they assume that the
 input-referred noise of the cell at k1 = 0.3 equals that of today's cell at
 k = 0.4.
 
+The third lever was then run in the noise bench on the cell at k1 = 1/3,
+with Ci1, CF1, the storage pairs and DAC1 scaled by 1.2, 1.5 and 3: the
+input-referred noise at tt fell only from 1509 to 1437, 1357 and 1136 uV,
+because the fixed load on each output sets the OTA's noise bandwidth beside
+CF (Design failures, section 29). The first two levers change the drawn OTA
+or the DAC's timing and were not built.
+
 5. Cost in OTA1 current
 -----------------------
 
@@ -214,11 +221,12 @@ outside this model.
 7. Limits of these figures
 --------------------------
 
-Every figure here comes from the behavioural model. Resonator 2 is a copy of
-resonator 1's blocks, measured on today's cell at k = 0.4 and moved to the
-planned gains. Its OTA load, its own leak and noise, comparator 2, the
-capacitive load of resonator 2's input on OTA1 and the mode's timing were
-not simulated. The noise is an estimate from ``.noise``, because ngspice has
-no periodic noise analysis, and offsets are untrimmed. The model starts every
-run with the decision d = +1, as the former model did, while RST leaves the
-DAC register low. The difference lasts two samples.
+The figures of sections 3 to 6 come from the behavioural model, with both
+resonators' leak, carried share and noise measured on their own cells and
+comparator 2 taken as comparator 1's cell. The mode itself runs on
+transistors in the whole-circuit benches (datasheet, section 9), where its
+tone, power, wake-up and the sign of the cascade are checked. The noise is an
+estimate from ``.noise``, because ngspice has no periodic noise analysis, and
+offsets are untrimmed. The model starts every run with the decision d = +1,
+as the former model did, while RST leaves the DAC register low. The
+difference lasts two samples.

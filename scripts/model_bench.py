@@ -510,9 +510,14 @@ def main(argv=None):
                         "noise_uv", "ota_swing_mv"])
 
         # The cascade shares resonator 1's block runs with the second-order
-        # figures, which saves those runs a corner in CI.
+        # figures, which saves those runs a corner in CI. A cascade whose
+        # figures cannot be formed (a loop broken by a fault) prints none of
+        # them, so that its rows fail without voiding the second-order ones.
         if options.bench == "model":
-            cascade_figures(params, second_parameters(folder, environment), folder, "cascade_", strict=False)
+            try:
+                cascade_figures(params, second_parameters(folder, environment), folder, "cascade_", strict=False)
+            except BenchError as error:
+                print(f"model_bench.py: {error}", file=sys.stderr)
     except BenchError as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1

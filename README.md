@@ -5,7 +5,9 @@ macro for IHP SG13G2. It digitises a 156.25 kHz channel centred at 5 MHz,
 sampled at 20 MHz (OSR 64), into a 1-bit stream for the IF receive path of a
 low-rate radio. Its loop filter is a fully differential RAM-type pseudo-2-path
 switched-capacitor resonator built around one shared OTA, so that the noise
-transfer function is 1 + z^-2 and its notch sits at exactly fs/4.
+transfer function is 1 + z^-2 and its notch sits at exactly fs/4. With pin
+M4 high, a second resonator of the same cell follows the first, so that the
+noise transfer function becomes (1 + z^-2)^2 (the fourth-order mode).
 
 ## 1. Block diagram
 
@@ -37,44 +39,57 @@ drives DOUT. A PRBS31 bit from the sequencer shifts the comparator's trip
 point by about 4% of the peak loop state either way, which breaks up the
 patterns that each path, a first-order loop of its own, would settle into.
 
+In the fourth-order mode resonator 2 samples resonator 1's output while
+resonator 1 integrates and integrates in phi2; a second comparator decides
+on it as phi2 ends, and both DAC registers capture that decision on the next
+phi2 edge. Resonator 2 has its own phase generator and its OTA its own bias
+switches, and PD2 from the sequencer holds them off in the second-order mode.
+The sequencer takes M4 only while the macro is powered down, and a change of
+M4 while it runs restarts the wake-up.
+
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME, on the commit "Offset deck back to its 0.2 ns step limit"
-(section 2.1); the run on the next commit, which changed documents only,
-gave the same figures. Its `signoff run signoff/guarel.toml` simulates the drawn OTA from its
-extraction (capacitance only, fingers merged) and every other block from its
-schematic with estimated wire loads. The model rows use the behavioural model
-(`model/`) with parameters from block benches that the same run makes at the
-same corner, or in the same mismatch sample, through the extracted OTA. The
-worst value is the one over the five corners, or over the 60 mismatch samples
-(30 each at ss_cold and ss_hot). The model's SNDR is the least over every odd
-bin of the band (bins 16129 to 16639, 256 coherent tones at -6 dBFS), with 3
-seeds at a corner and one in a mismatch sample. `signoff/guarel.toml` ended
-SIGNOFF OPEN, every failure a row of `signoff/pending`, with its three planted
-faults caught; `signoff/ota.toml` ended SIGNOFF PASS with its layout fault
-caught. Only SIGNOFF PASS is signed off.
+empty HOME, on the commit "Co-simulated valid leaves 22 ns after the edge, as
+rst and the dither do" (section 2.1). Its `signoff run signoff/guarel.toml`
+simulates the drawn OTA from its extraction (capacitance only, fingers
+merged) and every other block from its schematic with estimated wire loads.
+The model rows use the behavioural model (`model/`) with parameters from
+block benches that the same run makes at the same corner, or in the same
+mismatch sample, through the extracted OTA. The worst value is the one over
+the five corners, or over the 60 mismatch samples (30 each at ss_cold and
+ss_hot). The model's SNDR is the least over every odd bin of the band (bins
+16129 to 16639, 256 coherent tones at -6 dBFS), with 3 seeds at a corner and
+one in a mismatch sample. That run ended SIGNOFF FAIL: every failed row is
+a row of `signoff/pending`, but the planted fault `cf_reset_switch_size` was
+not caught, because the model bench then stopped on the cascade's dynamic
+range of the broken loop and left the leak row without a value. The model
+bench now prints the second-order figures whatever the cascade does; that
+change and the documents are in the next commit, whose whole CI was not run
+(`signoff run signoff/guarel.toml --only faults` was started on it, see the
+closing lines of section 2.1). `signoff/ota.toml` ended SIGNOFF PASS with its
+layout fault caught. Only SIGNOFF PASS is signed off.
 
 | Row | Figure | Limit | Worst value | Source | Status |
 |---|---|---|---|---|---|
-| tone_typical | modulator.tone_error_db | -1 to 1 dB at tt | -0.052 dB | transistors, extracted OTA | met |
-| tone | modulator.tone_error_db | -1.5 to 1.5 dB | -0.140 dB (ss_cold) | transistors, extracted OTA | met |
-| wakeup_time | modulator.valid_us | at most 2 us | 1.475 us | transistors, extracted OTA | met |
-| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 3.00 mV (ss_cold) | transistors, extracted OTA | met |
-| power | modulator.power_mw | at most 1.3 mW at tt | 0.552 mW | transistors, extracted OTA | met |
-| settling | integrator.settle_ns | at most 20 ns | 15.03 ns (ss_cold) | transistors, extracted OTA | met |
-| phase_margin | loop.pm_deg | at least 60 deg | 69.8 deg (ss_cold) | transistors, extracted OTA | met |
-| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 92.4 deg (tt) | transistors, extracted OTA | met |
-| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.504 uA (ff_hot, phase A1) | transistors, extracted OTA | met |
-| sndr | model.sndr_db | at least 46 dB | 44.29 dB (tt) | model | missed, pending |
-| agreement | agreement.tone_delta_db | -1 to 1 dB at tt | 0.047 dB | model and transistors | met |
-| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.046% (ss_cold, sample 28) | transistors, extracted OTA | met |
-| mismatch_sndr | mismatch.sndr_db | at least 46 dB | 44.07 dB (ss_hot, sample 4) | model | missed, pending |
-| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 156.2 mV (ss_hot, sample 28) | model | met |
+| tone_typical | modulator.tone_error_db | -1 to 1 dB at tt | -0.046 dB | transistors, extracted OTA | met |
+| tone | modulator.tone_error_db | -1.5 to 1.5 dB | -0.069 dB (ss_hot) | transistors, extracted OTA | met |
+| wakeup_time | modulator.valid_us | at most 2 us | 1.497 us (VALID read 22 ns after its edge) | transistors, extracted OTA | met |
+| wakeup_settling | modulator.settle_error_mv | at most 10 mV | 1.51 mV (ss_cold) | transistors, extracted OTA | met |
+| power | modulator.power_mw | at most 1.3 mW at tt | 0.553 mW | transistors, extracted OTA | met |
+| settling | integrator.settle_ns | at most 20 ns | 13.37 ns (ss_hot) | transistors, extracted OTA | met |
+| phase_margin | loop.pm_deg | at least 60 deg | 70.0 deg (ss_cold) | transistors, extracted OTA | met |
+| cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 95.2 deg (tt) | transistors, extracted OTA | met |
+| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.834 uA (ff_hot) | transistors, extracted OTA | met |
+| sndr | model.sndr_db | at least 46 dB | 44.59 dB (ff_cold) | model | missed, pending |
+| agreement | agreement.tone_delta_db | -1 to 1 dB at tt | 0.051 dB | model and transistors | met |
+| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.014% (ss_cold) | transistors, extracted OTA | met |
+| mismatch_sndr | mismatch.sndr_db | at least 46 dB | 44.26 dB (ss_cold, sample 19) | model | missed, pending |
+| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 225.0 mV (ss_hot) | model | met |
 | logic_bench | logic.failures | 0 | 0 | Icarus | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | Icarus | met |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 38.34 ns | OpenROAD, slow and fast | met |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.105 ns | OpenROAD, slow and fast | met |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 13.74 ns | OpenROAD, slow and fast | met |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.109 ns | OpenROAD, slow and fast | met |
 | flow_routing | flow.route_violations | 0 | 0 | OpenROAD | met |
 
 The rows `sndr` and `mismatch_sndr` were met on 20 chosen tones (46.94 and
@@ -105,11 +120,50 @@ The project's own rows for the block budgets came from the same run.
 | loop_bias | loop.cm_error_mv | at most 10 mV | 3.17 mV (ff_hot) | met |
 | ota_gain | ota_dc.gain_db | at least 60 dB | 61.7 dB (ff_hot) | met |
 | ota_swing | ota_dc.swing_mv | at least 500 mV | 545 mV (ss_hot) | met |
-| round_trip_leak | model.leak_pct | at most 0.7% at ss_hot and ss_cold | 0.616% (ss_hot) | met |
-| cascode_margin | cascode.pm_deg | at least 60 deg | 66.0 deg (ss_cold) | met |
+| round_trip_leak | model.leak_pct | at most 0.7% at ss_hot and ss_cold | 0.574% (ss_hot) | met |
+| cascode_margin | cascode.pm_deg | at least 60 deg | 66.2 deg (ss_cold) | met |
 | decision | comparator.decision_ns | at most 3 ns | 2.69 ns (ss_cold) | met |
 | phase_gap | phases.gap_min_ns | at least 0.4 ns | 0.469 ns (ff_cold) | met |
 | phase_gap_max | phases.gap_max_ns | at most 1.5 ns | 1.40 ns (ss_cold) | met |
+
+The fourth-order mode's rows, the project's own, came from the same run,
+but for the fast corners of its whole-circuit rows, which CI leaves out for
+its CPU budget (pending `modulator4_fast`): those are the two runs of `make
+modulator4-fast` on the same commit, made side by side with the CI run.
+
+| Row | Figure | Limit | Worst value | Source | Status |
+|---|---|---|---|---|---|
+| sndr4 | model.cascade_sndr_db | at least 62 dB | 58.67 dB (ss_cold) | model | missed, pending |
+| dynamic_range4 | model.cascade_dynamic_range_db | at least 66 dB | 64.51 dB (ss_cold) | model | missed, pending |
+| swing4 | model.cascade_swing_margin_mv | at least 0 mV | 71.8 mV (ss_hot) | model | met |
+| overload4 | model.cascade_overload_recovery_samples | at most 500 | 17 (ff_hot) | model | met |
+| stable4 | model.cascade_unstable | 0 | 0 | model | met |
+| tone4_typical | agreement.transistor_tone_error_db at M4 high | -1 to 1 dB at tt | -0.011 dB | transistors, extracted OTA | met |
+| tone4 | modulator.tone_error_db at M4 high | -1.5 to 1.5 dB | -0.029 dB (ss_hot) | transistors, extracted OTA | met |
+| (make modulator4-fast) | modulator.tone_error_db at M4 high | -1.5 to 1.5 dB | -0.027 dB (ff_hot), -0.009 dB (ff_cold) | transistors, extracted OTA | met, outside CI |
+| agreement4 | agreement.tone_delta_db at M4 high | -1 to 1 dB at tt | -0.017 dB | model and transistors | met |
+| power4 | agreement.power_mw at M4 high | at most 1.3 mW at tt | 1.058 mW | transistors, extracted OTA | met |
+| power2_mode | modulator.power_mw | at most 0.580 mW at tt | 0.553 mW | transistors, extracted OTA | met |
+| wakeup4_time, wakeup4_time_slow | valid_us at M4 high | at most 2 us | 1.497 us (also 1.497 at ff_hot and ff_cold) | transistors, extracted OTA | met |
+| wakeup4_settling, wakeup4_settling_slow | settle_error_mv at M4 high | at most 10 mV | 2.22 mV (ss_cold) (3.32 mV at ff_cold) | transistors, extracted OTA | met |
+| settling4 | integrator.settle_ns at M4 high | at most 20 ns | 16.22 ns (ss_hot) | transistors, extracted OTA | met |
+| phase_margin4 | loop.pm_deg at M4 high | at least 60 deg | 72.9 deg (ss_cold) | transistors, extracted OTA | met |
+| ota2_phase_margin | loop.pm_deg at stage 2 | at least 60 deg | 70.2 deg (ss_cold) | transistors, extracted OTA | met |
+| powerdown4 | powerdown.idda_ua at M4 high | at most 1 uA at ff_hot | 0.870 uA | transistors, extracted OTA | met |
+| link_gain | cascade_step.link_gain | 0.45 to 0.55 | 0.496 to 0.505 | transistors, extracted OTA | met |
+| dac2_gain | cascade_step.dac2_gain | 0.9 to 1.1 | 0.998 to 1.000 | transistors, extracted OTA | met |
+
+The power limit of the second-order mode is the 5% that the mode may add to
+the 0.552 mW of the macro without resonator 2, measured with ``signoff sim``
+at tt on the commit "CF output switches as tgates with their well port on the
+output, the same devices". The DC-step bench printed a cascade sign of +1 at
+every corner, and the planted fault with resonator 2's input link crossed
+read a link gain of -0.501 at tt in its own run, and the fault run of CI caught it. ``make overload4-burst`` on the same commit, after
+64 samples at 0 dBFS in the fourth-order mode at tt, found both states back
+within 10% of their later -6 dBFS peaks after 31 samples. With the mode,
+resonator 1 runs at k1 = 1/3 in both modes, and the second-order model's
+least SNDR over the band moved to 44.59 to 45.57 dB (row `sndr`, pending as
+before).
 
 The cascode loops are broken at each cascode gate in the integrating phase
 (`benches/cascode.sp`); their unity-gain frequency is 135 to 194 MHz against
@@ -140,6 +194,17 @@ switches in their own well on the output". Settling took 14.26 to 17.15 ns
 Vds - Vdsat (sample 27) with 22.5 to 22.9 dB of gain.
 
 ### 2.1 Simulation cost
+
+The run on "Co-simulated valid leaves 22 ns after the edge, as rst and the
+dither do", the first with the fourth-order mode, took 23,265 s of CPU and
+4,085 s of wall time on 8 cores, about twice the 12,000 s and the 30 minutes
+that keep a 2-core machine inside CI's 120 minutes (pending `ci_cpu`).
+Resonator 2, its phase generator and comparator 2 are in the macro in both
+modes, so each whole-circuit run carries twice the devices: its transient
+took 1,730 to 1,840 s of CPU under CI's load in the second-order mode,
+against about 480 s before. The settings tried to cut it are in Design
+failures, section 31. Two runs of `make modulator4-fast` and one of `make
+overload4-burst` ran beside it.
 
 The benches simulate the drawn OTA from its capacitance-only extraction, with
 the fingers of each device merged into one (`make pex`, which runs
@@ -257,10 +322,13 @@ draws the OTA (`build/gds/ota.gds`), `make pex` extracts it, and
 temperature and passive ranges (`doc/crossings.rst`). `make
 mismatch-settling` runs the integrator's settling and the cascode
 amplifiers' headroom over the 30 mismatch samples at ss_cold
-(`records/mismatch.toml`). The fourth-order cascade exists in the model
-only; `signoff sim signoff/guarel.toml model4 --corner C` prints its
-figures at a corner (`doc/fourth_order.rst`). Two records are too
-long for CI and have their own targets. `make sweeps` runs the model bench at
+(`records/mismatch.toml`). `make modulator4-fast` runs the whole circuit in
+the fourth-order mode at ff_hot and ff_cold, which CI leaves out, `make
+overload4-burst` runs the mode's overload burst on transistors at tt, and
+`make mode-plots` draws the mode's spectrum and SNDR against level from a
+`model4` run at tt; `signoff sim signoff/guarel.toml model4 --corner C`
+prints the cascade's model figures alone (`doc/fourth_order.rst`). Two
+records are too long for CI and have their own targets. `make sweeps` runs the model bench at
 each corner and then the model's sweeps of input level, tone frequency and
 path mismatch with those parameters, and writes `doc/sweeps.rst`. `make
 plots` draws the datasheet's curves into `doc/plots/` from the sweeps and
@@ -296,7 +364,7 @@ of MICN on the wrong fold node) caught by LVS.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one block a file: `tgate`, `ota`, `bias`, `comparator`, `dac`, `phases`, `resonator`, `guarel` |
+| `circuits/` | one block a file: `tgate`, `ota`, `bias`, `comparator`, `dac`, `phases`, `resonator`, `guarel` (with the `cascade` of both resonators) |
 | `layout/` | the OTA's klayout.db layout script, its picture generator and its extraction configuration |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `records/` | the configuration of the settling and headroom run over mismatch, outside CI |
