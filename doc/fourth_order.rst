@@ -114,7 +114,7 @@ the SNDR limit at every corner (58.67 dB at ss_cold) and the dynamic range at
 every corner but ff_cold (64.51 dB at ss_cold), because resonator 1's noise
 is 1.35 to 1.72 mV a sample where 1.07 mV is needed. Swing and overload are
 met at every corner. The earlier figures of this section, with resonator 2 a
-copy of resonator 1's blocks at k1 = 0.3, were within 0.6 dB of these.
+copy of resonator 1's blocks at k1 = 0.3, were 0.4 to 0.7 dB higher.
 
 4. Noise of resonator 1
 -----------------------
