@@ -65,9 +65,9 @@ a row of `signoff/pending`, but the planted fault `cf_reset_switch_size` was
 not caught, because the model bench then stopped on the cascade's dynamic
 range of the broken loop and left the leak row without a value. The model
 bench now prints the second-order figures whatever the cascade does; that
-change and the documents are in the next commit, whose whole CI was not run
-(`signoff run signoff/guarel.toml --only faults` was started on it, see the
-closing lines of section 2.1). `signoff/ota.toml` ended SIGNOFF PASS with its
+change and the documents are in the next commits, on which CI was not run
+again; the change is checked by the tests of `scripts/model_bench.py` only
+(pending `fault_cf_reset_ci`). `signoff/ota.toml` ended SIGNOFF PASS with its
 layout fault caught. Only SIGNOFF PASS is signed off.
 
 | Row | Figure | Limit | Worst value | Source | Status |
