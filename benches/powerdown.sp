@@ -75,7 +75,10 @@ CVALID VALID 0 20f
 set xtrtol=7
 * reltol 1e-3 as in the modulator bench; 1 TOhm from every node to ground
 * keeps the comparator's decisions from stopping the run
-option reltol=1e-3 rshunt=1e12
+* abstol 0.1 nA: at ss_cold the run stopped with a time step too small where
+* comparator 1 resolved a zero input during the third wake-up; with it the
+* run passes and ff_hot reads the same current to 3 pA in 834 nA
+option reltol=1e-3 rshunt=1e12 abstol=1e-10
 save v(EN) v(PD) i(VDDA) v(xdut.a1) v(xdut.a2) v(xdut.b1) v(xdut.b2)
 tran 0.2n 8.67u 0 1n uic
 

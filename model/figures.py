@@ -148,19 +148,28 @@ def dither_study(params, fractions=DITHER_FRACTIONS, seeds=TONE_SEEDS):
     return study
 
 
-def agreement_tone_error_db(params, settle_samples, *, seed=1, phase=0.0, amplitude_fs=AMPLITUDE_FS):
-    """Tone error of the modulator bench's case, run from reset.
+def agreement_tone(params, settle_samples, *, seed=1, phase=0.0, amplitude_fs=AMPLITUDE_FS):
+    """Tone error in dB and tone phase in degrees of the modulator bench's case, run from reset.
 
     The loop starts from zero state with a coherent tone at bin 65 of 256
     (5.078125 MHz), whose phase at the first sample is given, runs
-    settle_samples samples, and the 256 samples after them are read.
+    settle_samples samples, and the 256 samples after them are read. The
+    phase is that of the tone in d, the cell's sign (bits are -d), less the
+    input's.
     """
     if settle_samples < 0:
         raise ValueError("settle_samples must not be negative")
     n = np.arange(settle_samples + AGREEMENT_POINTS)
     inputs = amplitude_fs * params.vfs * np.sin(2.0 * np.pi * AGREEMENT_BIN * n / AGREEMENT_POINTS + phase)
     bits = loop.simulate(params, inputs[None, :], [[seed, AGREEMENT_BIN, 0]]).bits[0, settle_samples:]
-    return spectrum.tone_error_db(bits, amplitude_fs, AGREEMENT_BIN)
+    window = np.exp(-2j * np.pi * AGREEMENT_BIN * np.arange(AGREEMENT_POINTS) / AGREEMENT_POINTS)
+    tone, source = np.sum(-bits * window), np.sum(inputs[settle_samples:] * window)
+    return spectrum.tone_error_db(bits, amplitude_fs, AGREEMENT_BIN), float(np.degrees(np.angle(tone / source)))
+
+
+def agreement_tone_error_db(params, settle_samples, **case):
+    """Tone error of the modulator bench's case, run from reset (agreement_tone)."""
+    return agreement_tone(params, settle_samples, **case)[0]
 
 
 # -- command line ------------------------------------------------------------

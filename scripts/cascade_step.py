@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from scripts.modulator_post import crossings  # noqa: E402
+from scripts.modulator_post import WavesError, crossings, read_table  # noqa: E402
 
 REQUIRED_COLUMNS = ("time", "p1", "p2", "rst", "x", "v1", "v2", "dec2", "din1", "din2")
 PERIOD = 50e-9
@@ -31,36 +31,9 @@ class StepError(Exception):
 
 def read_steps(path):
     try:
-        with open(path) as handle:
-            lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), 1)
-                     if line.strip()]
-    except OSError as error:
-        raise StepError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise StepError(f"{path} is empty")
-
-    names = lines[0][1].split()
-    for name in REQUIRED_COLUMNS:
-        if name not in names:
-            raise StepError(f"{path}: no column '{name}'")
-
-    rows = []
-    for number, line in lines[1:]:
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise StepError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
-        if len(row) != len(names) or not np.all(np.isfinite(row)):
-            raise StepError(f"{path}:{number}: expected {len(names)} finite numbers")
-        rows.append(row)
-    if len(rows) < 2:
-        raise StepError(f"{path}: fewer than two rows of data")
-
-    table = np.array(rows)
-    waves = {name: table[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(waves["time"]) < 0):
-        raise StepError(f"{path}: time runs backwards")
-    return waves
+        return read_table(path, REQUIRED_COLUMNS)
+    except WavesError as error:
+        raise StepError(str(error)) from None
 
 
 # -- samples -----------------------------------------------------------------

@@ -149,7 +149,7 @@ def sequencer_cycles(path=SEQUENCER):
 
 # -- plots -------------------------------------------------------------------
 
-def _save(figure, path):
+def save_figure(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -167,7 +167,7 @@ def spectrum_plot(columns, corner, path):
                    fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower right")
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def level_plot(tables, limits, path):
@@ -183,7 +183,7 @@ def level_plot(tables, limits, path):
     axes.set_title("SNDR against input level", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper left", fontsize=8)
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def band_plot(tables, limits, path):
@@ -202,7 +202,7 @@ def band_plot(tables, limits, path):
     axes.set_title("SNDR across the band, -6 dBFS tone", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper center", fontsize=7, ncol=6)
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def path_gain_plot(values, netlists, limits, path):
@@ -220,7 +220,7 @@ def path_gain_plot(values, netlists, limits, path):
     axes.set_title(f"Path gain mismatch, {', '.join(sorted(netlists))} netlist", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def wakeup_plot(valid_us, limits, cycles, path):
@@ -261,7 +261,7 @@ def wakeup_plot(valid_us, limits, cycles, path):
     edge_axis = timing.secondary_xaxis("top", functions=(lambda edge: edge * period_us, lambda us: us / period_us))
     edge_axis.set_xlabel("Time (us)", fontsize=8)
     edge_axis.tick_params(labelsize=8)
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def main(argv=None):

@@ -18,12 +18,12 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import cascade, figures, loop, parameters, spectrum, sweeps  # noqa: E402
+from scripts.datasheet_plots import save_figure  # noqa: E402
 
 LEVELS_DBFS  = tuple(range(-90, 1, 3))
 TONE_BIN     = sweeps.SPECTRUM_BIN
 SEEDS        = (1, 2, 3)
 SIZE_INCHES  = (6.4, 3.6)
-DPI          = 100
 BAND_MHZ     = (sweeps.megahertz(spectrum.BAND_FIRST), sweeps.megahertz(spectrum.BAND_LAST))
 
 
@@ -63,12 +63,6 @@ def spectrum_curve(params, tone_bin=TONE_BIN, seed=SEEDS[0]):
 
 # -- plots -------------------------------------------------------------------
 
-def _save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-
-
 def spectrum_plot(levels, sndr_db, corner, path):
     frequency = np.arange(levels.size) * loop.FS / spectrum.POINTS / 1e6
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
@@ -82,7 +76,7 @@ def spectrum_plot(levels, sndr_db, corner, path):
                    f"SNDR {sndr_db:.1f} dB", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower right")
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def level_plot(levels_dbfs, sndr_db, zero_db_dbfs, corner, path):
@@ -96,7 +90,7 @@ def level_plot(levels_dbfs, sndr_db, zero_db_dbfs, corner, path):
     axes.set_title(f"Fourth-order mode, SNDR against level at {sweeps.megahertz(TONE_BIN):.3f} MHz", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper left", fontsize=8)
-    _save(figure, path)
+    save_figure(figure, path)
 
 
 def main(argv=None):

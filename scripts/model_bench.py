@@ -346,21 +346,6 @@ def mode_of(environment):
     return int(mode)
 
 
-def model_tone_phase_deg(params, settle_samples, *, seed=1):
-    """Phase of the model's tone in d (the cell's sign) less the input's, the agreement case."""
-    from model import figures as model_figures
-    from model import loop
-
-    points = model_figures.AGREEMENT_POINTS
-    tone_bin = model_figures.AGREEMENT_BIN
-    n = np.arange(settle_samples + points)
-    inputs = model_figures.AMPLITUDE_FS * params.vfs * np.sin(2.0 * np.pi * tone_bin * n / points)
-    decisions = -loop.simulate(params, inputs[None, :], [[seed, tone_bin, 0]]).bits[0, settle_samples:]
-    window = np.exp(-2j * np.pi * tone_bin * np.arange(points) / points)
-    tone, source = np.sum(decisions * window), np.sum(inputs[settle_samples:] * window)
-    return float(np.degrees(np.angle(tone / source)))
-
-
 def path_figures(gain_a, gain_b):
     """Gain difference of the paths and the round-trip loss of the worse one, in %."""
     gains = np.array([gain_a, gain_b], dtype=float)
@@ -485,11 +470,11 @@ def main(argv=None):
                     params = cascade.measured(params, second_parameters(folder, environment), DAC2_RATIO)
                 except ValueError as error:
                     raise BenchError(f"cascade parameters: {error}") from None
-            model_tone = model_figures.agreement_tone_error_db(params, SETTLE_SAMPLES)
+            model_tone, model_phase = model_figures.agreement_tone(params, SETTLE_SAMPLES)
             found = {"transistor_tone_error_db": transistor["tone_error_db"], "model_tone_error_db": model_tone,
                      "tone_delta_db": model_tone - transistor["tone_error_db"],
                      "transistor_tone_phase_deg": transistor["tone_phase_deg"],
-                     "model_tone_phase_deg": model_tone_phase_deg(params, SETTLE_SAMPLES),
+                     "model_tone_phase_deg": model_phase,
                      "power_mw": transistor["power_mw"], "valid_us": transistor["valid_us"],
                      "settle_error_mv": transistor["settle_error_mv"]}
             report(found, list(found))

@@ -30,7 +30,11 @@ class WavesError(Exception):
 
 # -- reading -----------------------------------------------------------------
 
-def read_waves(path):
+def read_table(path, required):
+    """Columns of a wrdata table with a header of names, by name.
+
+    Every row must hold one finite number a column, and time must not run
+    backwards."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -44,11 +48,9 @@ def read_waves(path):
     names = lines[0][1].split()
     if len(set(names)) != len(names):
         raise WavesError(f"{path}: a column name is repeated in the header")
-    for name in REQUIRED_COLUMNS:
+    for name in required:
         if name not in names:
             raise WavesError(f"{path}: no column '{name}'")
-    if not any(name.startswith(SETTLE_PREFIX) for name in names):
-        raise WavesError(f"{path}: no column starting with '{SETTLE_PREFIX}'")
 
     rows = []
     for number, line in lines[1:]:
@@ -67,6 +69,13 @@ def read_waves(path):
     waves = {name: table[:, index] for index, name in enumerate(names)}
     if np.any(np.diff(waves["time"]) < 0):
         raise WavesError(f"{path}: time runs backwards")
+    return waves
+
+
+def read_waves(path):
+    waves = read_table(path, REQUIRED_COLUMNS)
+    if not any(name.startswith(SETTLE_PREFIX) for name in waves):
+        raise WavesError(f"{path}: no column starting with '{SETTLE_PREFIX}'")
     return waves
 
 

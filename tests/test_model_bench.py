@@ -234,7 +234,7 @@ def test_mode_of_reads_0_and_1_and_refuses_others():
 
 
 def test_model_tone_phase_of_a_one_sample_delay(monkeypatch):
-    from model import loop
+    from model import figures, loop
 
     class Params:
         vfs = 0.6
@@ -244,11 +244,11 @@ def test_model_tone_phase_of_a_one_sample_delay(monkeypatch):
         return loop.Run(bits=-np.roll(inputs, 1, axis=1), state=None, state2=None)
 
     monkeypatch.setattr(loop, "simulate", delayed)
-    late = model_bench.model_tone_phase_deg(Params(), 14)
+    late = figures.agreement_tone(Params(), 14)[1]
     assert late == pytest.approx(-360.0 * 65 / 256, abs=0.5)
 
     def inverted(params, inputs, seeds, **_):
         return loop.Run(bits=np.roll(inputs, 1, axis=1), state=None, state2=None)
 
     monkeypatch.setattr(loop, "simulate", inverted)
-    assert model_bench.model_tone_phase_deg(Params(), 14) == pytest.approx(180.0 - 360.0 * 65 / 256, abs=0.5)
+    assert figures.agreement_tone(Params(), 14)[1] == pytest.approx(180.0 - 360.0 * 65 / 256, abs=0.5)
