@@ -75,53 +75,58 @@ ones.
 -----------------------------
 
 The table below gives each figure over the five corners, and over the 60
-mismatch samples (30 each at ss_cold and ss_hot) where it says so. The
-source column says how the figure was made. "Model" is the behavioural model
-with parameters from block simulations at the same corner, "transistors" is
-a simulation of the circuit with the extracted OTA and the other blocks from
-their schematics with estimated wire loads, and "schematic" is a block bench
-without the OTA. "CI" in the run column is the run of ``.ci/run`` in a fresh
-clone on the commit "Offset deck back to its 0.2 ns step limit" (its
-``signoff run signoff/guarel.toml``). "Mismatch" is ``make
-mismatch-settling`` (30 samples at ss_cold) on the circuits of the commit "CF
-output switches in their own well on the output", which are those of the CI
-run. "Sweeps" is ``make sweeps`` on the commit "Design note of the
-fourth-order mode on the present circuits", before the CF output switches
-were given their own well (Design failures, section 24), and was not run
-again (``doc/sweeps.rst``). The typical value is the one at tt.
+mismatch samples (30 each at ss_cold and ss_hot) where it says so, in the
+second-order mode with resonator 2 in the macro and resonator 1 at k1 = 1/3.
+The source column says how the figure was made. "Model" is the behavioural
+model with parameters from block simulations at the same corner,
+"transistors" is a simulation of the circuit with the extracted OTA and the
+other blocks from their schematics with estimated wire loads, and
+"schematic" is a block bench without the OTA. "CI" in the run column is the
+run of ``.ci/run`` in a fresh clone on the commit "Co-simulated valid leaves
+22 ns after the edge, as rst and the dither do" (its ``signoff run
+signoff/guarel.toml``). "PD" is ``signoff sim signoff/guarel.toml
+powerdown`` at the five corners on the commit "Power-down bench at abstol
+0.1 nA, past comparator 1's zero-input decision at ss_cold", whose circuits
+are those of the CI run; that CI run gave no figure at ss_cold (Design
+failures, section 32). "Mismatch" is ``make mismatch-settling`` (30 samples
+at ss_cold) on the circuits of the commit "CF output switches in their own
+well on the output", before resonator 2 and k1 = 1/3, and was not run again.
+"Sweeps" is ``make sweeps`` on the commit of "PD" (``doc/sweeps.rst``). The
+typical value is the one at tt. The carried share is signed: the share of a
+packet that the other path reads back.
 
 ==============================================  =======  =======  =======  =====  ==========================  ==========
 Parameter                                       Minimum  Typical  Maximum  Unit   Source                      Run
 ==============================================  =======  =======  =======  =====  ==========================  ==========
-SNDR at -6 dBFS, least over the band            44.29    44.29    45.69    dB     model                       CI
-SNDR at -6 dBFS, median over the band           48.60    49.14    49.19    dB     model                       CI
-SNDR at -6 dBFS, tone at exactly 5 MHz          47.96    49.76    50.33    dB     model                       CI
-SNDR at -6 dBFS over 60 mismatch samples        44.07             47.12    dB     model                       CI
-Peak SNDR (at -2 dBFS)                          52.7     54.0     54.4     dB     model                       sweeps
+SNDR at -6 dBFS, least over the band            44.59    44.68    45.57    dB     model                       CI
+SNDR at -6 dBFS, median over the band           48.19    48.87    48.91    dB     model                       CI
+SNDR at -6 dBFS, tone at exactly 5 MHz          47.99    48.75    49.72    dB     model                       CI
+SNDR at -6 dBFS over 60 mismatch samples        44.26             46.90    dB     model                       CI
+Peak SNDR (at -2 dBFS)                          52.3     53.8     53.8     dB     model                       sweeps
 Dynamic range (0 dB SNDR level to 0 dBFS)                34                dB     model                       sweeps
-Path image at -6 dBFS, loudest over the band    -54.4    -51.7    -51.7    dBFS   model                       CI
-Path image at -6 dBFS, median over the band     -75.5    -75.4    -74.1    dBFS   model                       CI
-Path image over 60 mismatch samples, loudest    -58.4             -51.2    dBFS   model                       CI
-Path gain difference over 60 mismatch samples   0.00002           0.046    %      transistors                 CI
-Round-trip loss of the worse path               0.326    0.490    0.616    %      transistors                 CI
-Round-trip loss over 60 mismatch samples        0.434             0.651    %      transistors                 CI
-Carried share into the other path               0.002    0.098    0.219    %      transistors                 CI
-Swing margin over 60 mismatch samples           156                        mV     model, transistors          CI
-State noise a sample (estimate)                 505      563      626      uV     transistors, ``.noise``     CI
+Path image at -6 dBFS, loudest over the band    -54.5    -52.5    -52.5    dBFS   model                       CI
+Path image at -6 dBFS, median over the band     -74.8    -74.5    -72.9    dBFS   model                       CI
+Path image over 60 mismatch samples, loudest    -57.7             -51.6    dBFS   model                       CI
+Path gain difference over 60 mismatch samples   0.0009            0.032    %      transistors                 CI
+Round-trip loss of the worse path               0.261    0.443    0.574    %      transistors                 CI
+Round-trip loss over 60 mismatch samples        0.356             0.605    %      transistors                 CI
+Carried share into the other path               -0.098   0.024    0.152    %      transistors                 CI
+Swing margin over 60 mismatch samples           216.9                      mV     model, transistors          CI
+State noise a sample (estimate)                 449      502      559      uV     transistors, ``.noise``     CI
 Comparator dither, each way                     13.0     14.5     20.0     mV     schematic                   CI
 Comparator offset over 60 mismatch samples      -8.5              5.0      mV     schematic                   CI
-Tone error at 5.078125 MHz, -6 dBFS             -0.140   -0.052   -0.016   dB     transistors                 CI
-Model less transistor tone at tt                         0.047             dB     model, transistors          CI
-Power at tt                                              0.552             mW     transistors                 CI
-Power-down current, VDDA, worst phase           0.007    0.074    0.504    uA     transistors                 CI
-EN to VALID                                     1.475    1.475    1.475    us     transistors                 CI
-Settling error when VALID rises                          1.45     3.00     mV     transistors                 CI
-Integrator settling to 0.1%                     10.28    12.85    15.03    ns     transistors                 CI
+Tone error at 5.078125 MHz, -6 dBFS             -0.069   -0.046   -0.046   dB     transistors                 CI
+Model less transistor tone at tt                         0.050             dB     model, transistors          CI
+Power at tt                                              0.553             mW     transistors                 CI
+Power-down current, VDDA, worst phase           0.011    0.127    0.834    uA     transistors                 PD
+EN to VALID                                     1.497    1.497    1.497    us     transistors                 CI
+Settling error when VALID rises                 0.16     0.45     1.51     mV     transistors                 CI
+Integrator settling to 0.1%                     11.06    12.14    13.37    ns     transistors                 CI
 Integrator settling over 30 samples, ss_cold    14.26             17.15    ns     transistors                 mismatch
-Phase margin, integrating phase                 69.8     78.5     78.8     deg    transistors                 CI
-Common-mode phase margin                        92.4     92.4     97.3     deg    transistors                 CI
-Cascode loop phase margin                       66.0     68.7     72.6     deg    transistors                 CI
-Cascode loop unity-gain frequency               135      161      194      MHz    transistors                 CI
+Phase margin, integrating phase                 70.0     79.4     79.8     deg    transistors                 CI
+Common-mode phase margin                        95.2     95.2     99.3     deg    transistors                 CI
+Cascode loop phase margin                       66.2     69.1     72.9     deg    transistors                 CI
+Cascode loop unity-gain frequency               134      160      193      MHz    transistors                 CI
 Cascode amplifier headroom over 30 samples      83.2                       mV     schematic                   mismatch
 OTA DC gain                                     61.7     65.3     68.5     dB     transistors                 CI
 OTA linear swing, peak differential             545      711      876      mV     transistors                 CI
@@ -146,9 +151,8 @@ Vds - Vdsat of the cascode amplifiers' devices, read on the schematic OTA.
 -----------------------------
 
 The curves below are drawn by ``scripts/datasheet_plots.py`` (``make
-plots``) from ``make sweeps`` and from the ``spec/values.csv`` of an earlier
-CI run, both before the CF output switches were given their own well (Design
-failures, section 24); they were not drawn again for the run of section 4.
+plots``) from the "Sweeps" run and from the ``spec/values.csv`` of the CI run
+of section 4.
 Each SNDR point of the sweeps is the least over 3 seeds.
 The spectrum is the model's output at -6 dBFS and 5.0778 MHz at tt.
 
@@ -160,9 +164,9 @@ in a fixed pattern that a small input cannot move against the round-trip leak
 
 .. image:: plots/sndr_level.png
 
-Over the band at -6 dBFS the least SNDR of a tone falls under 46 dB at 8
-tones of the five corners (Model sweeps, section 3), the worst 44.8 dB at
-4.9240 MHz at ss_hot.
+Over the band at -6 dBFS the least SNDR of a tone falls under 46 dB at 11
+tones of the five corners (Model sweeps, section 3), the worst 44.6 dB at
+5.0766 MHz at ff_cold.
 
 .. image:: plots/sndr_band.png
 
@@ -202,9 +206,10 @@ comes from a loop that changed its mode. PD1 powers comparator 1 down in the
 fourth-order mode, and PD2 powers down resonator 2's OTA, its phase
 generator and comparator 2 in the second-order mode.
 
-At 20 MHz VALID rose 1.475 us after EN at every corner in the whole-circuit
-runs, and the bias voltages and the output common mode were then within
-3.00 mV of their final values (section 4).
+At 20 MHz VALID rose 1.497 us after EN at every corner in the whole-circuit
+runs of the second-order mode (read 22 ns after its edge, where the
+co-simulated sequencer sets it), and the bias voltages and the output common
+mode were then within 1.51 mV of their final values (section 4).
 The logic is checked by a self-checking testbench against a reference model
 and by a reset test from unknown registers, both in Icarus Verilog, and goes
 through the stock OpenROAD flow for IHP SG13G2 at the slow and fast corners.

@@ -759,7 +759,11 @@ The noise falls far more slowly than 1/sqrt(m). About 150 fF of fixed load
 on each output (wells, wiring, comparator, resonator 2's link) sets the OTA's
 noise bandwidth beside CF, so capacitance alone cannot reach 1.07 mV. The
 remaining levers are the OTA's noise factor and gm, which change the drawn
-OTA and need a redraw; they were not tried. Resonator 1 is kept at m = 1.
+OTA and need a redraw; they were not tried. The noise factor is bounded by
+the OTA's swing: halving the gm of the sinks and top sources against the
+input pair's at the same current needs about twice their overdrive, and the
+row ``ota_swing`` holds only 45 mV of margin at ss_hot (545 mV against
+500 mV) in the 1.08 V folded cascode. Resonator 1 is kept at m = 1.
 
 30. Noise bench fixed at k = 0.4
 --------------------------------
@@ -777,8 +781,8 @@ macro in both modes, so every whole-circuit run carries about twice the
 devices. On a 2.6 us run of the second-order mode at tt the time points and
 Newton iterations were the same as without resonator 2 (42,303 against
 42,624 iterations), but the transient took 181 s against 90 s, 85% of it in
-loading the device models; KLU in place of Sparse took 1% off. Two
-cheaper settings were tried on the modulator bench:
+loading the device models; KLU in place of Sparse took 1% off. Cheaper
+settings were tried on the modulator, power-down and mismatch benches:
 
 =============================================  ==================================================
 Trial                                          Result
@@ -789,6 +793,22 @@ whole run at tt, second-order mode             0.001 dB, power within 0.2%
 the same, fourth-order mode at ss_cold         "Timestep too small" at 10.78 us
 the same on the power-down bench at ff_hot     time reversal in the co-simulated sequencer
 a 10 ns step limit on the power-down bench     time reversal in the co-simulated sequencer
+mismatch path deck from its operating point,   at ss_cold without mismatch, release at 525 ns
+powered from the start, 1 TOhm shunts          read the paths 0.090% apart against 0.017% at
+                                               1025 ns, k 1.5% high; 275 ns read 5.9%
 =============================================  ==================================================
 
 None was kept. CI's CPU with the mode is given in the README (section 2.1).
+
+32. Power-down run stopped at ss_cold
+-------------------------------------
+
+The CI run on "Co-simulated valid leaves 22 ns after the edge, as rst and
+the dither do" gave no power-down current at ss_cold. ngspice stopped with a
+time step too small at 4.705 us, in the third wake-up, where comparator 1
+resolved a zero input: RST held both outputs of resonator 1 equal, the latch
+took 3.5 ns to leave its metastable point, and the step collapsed as the SR
+latch flipped. A 10 GOhm shunt in place of 1 TOhm stopped at the same time.
+The power-down bench now runs at abstol 0.1 nA. At ss_cold it passes the
+event with 12,033 time points to 4.9 us (the same run at reltol 5e-4 passed
+with 14,300), and at ff_hot it reads 0.834114 uA against 0.834117 uA before.

@@ -60,14 +60,20 @@ mismatch sample, through the extracted OTA. The worst value is the one over
 the five corners, or over the 60 mismatch samples (30 each at ss_cold and
 ss_hot). The model's SNDR is the least over every odd bin of the band (bins
 16129 to 16639, 256 coherent tones at -6 dBFS), with 3 seeds at a corner and
-one in a mismatch sample. That run ended SIGNOFF FAIL: every failed row is
-a row of `signoff/pending`, but the planted fault `cf_reset_switch_size` was
-not caught, because the model bench then stopped on the cascade's dynamic
-range of the broken loop and left the leak row without a value. The model
-bench now prints the second-order figures whatever the cascade does; that
-change and the documents are in the next commits, on which CI was not run
-again; the change is checked by the tests of `scripts/model_bench.py` only
-(pending `fault_cf_reset_ci`). `signoff/ota.toml` ended SIGNOFF PASS with its
+one in a mismatch sample. That run ended SIGNOFF FAIL on two faults of the
+project, both fixed since. The power-down run at ss_cold stopped with a time
+step too small and gave no value (Design failures, section 32); the bench now
+runs at abstol 0.1 nA, and the power-down rows below come from `signoff sim
+signoff/guarel.toml powerdown` at the five corners, and at ff_hot with M4
+high, on the commit "Power-down bench at abstol 0.1 nA, past comparator 1's
+zero-input decision at ss_cold", whose circuits are those of the CI run. And
+the planted fault `cf_reset_switch_size` was not caught, because the model
+bench stopped on the cascade's dynamic range of the broken loop and left the
+leak row without a value. The model bench now prints the second-order
+figures whatever the cascade does: `signoff sim signoff/guarel.toml model
+--corner ss_cold` on a copy with the fault's patch applied read a leak of
+42.7% against the row's 0.7%. Every other failed row is a row of
+`signoff/pending`. `signoff/ota.toml` ended SIGNOFF PASS with its
 layout fault caught. Only SIGNOFF PASS is signed off.
 
 | Row | Figure | Limit | Worst value | Source | Status |
@@ -80,12 +86,12 @@ layout fault caught. Only SIGNOFF PASS is signed off.
 | settling | integrator.settle_ns | at most 20 ns | 13.37 ns (ss_hot) | transistors, extracted OTA | met |
 | phase_margin | loop.pm_deg | at least 60 deg | 70.0 deg (ss_cold) | transistors, extracted OTA | met |
 | cm_phase_margin | loop.cm_pm_deg | at least 45 deg | 95.2 deg (tt) | transistors, extracted OTA | met |
-| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.834 uA (ff_hot) | transistors, extracted OTA | met |
+| powerdown_current | powerdown.idda_ua | at most 1 uA | 0.834 uA (ff_hot; 0.011 uA at ss_cold, `signoff sim`) | transistors, extracted OTA | met |
 | sndr | model.sndr_db | at least 46 dB | 44.59 dB (ff_cold) | model | missed, pending |
 | agreement | agreement.tone_delta_db | -1 to 1 dB at tt | 0.051 dB | model and transistors | met |
-| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.014% (ss_cold) | transistors, extracted OTA | met |
+| path_gain | mismatch.path_gain_pct | at most 0.3% | 0.032% (ss_cold, sample 12) | transistors, extracted OTA | met |
 | mismatch_sndr | mismatch.sndr_db | at least 46 dB | 44.26 dB (ss_cold, sample 19) | model | missed, pending |
-| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 225.0 mV (ss_hot) | model | met |
+| mismatch_swing | mismatch.swing_margin_mv | at least 0 mV | 216.9 mV (ss_hot, sample 4) | model | met |
 | logic_bench | logic.failures | 0 | 0 | Icarus | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | Icarus | met |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 13.74 ns | OpenROAD, slow and fast | met |
@@ -97,17 +103,18 @@ The rows `sndr` and `mismatch_sndr` were met on 20 chosen tones (46.94 and
 of this loop give 43.23 dB over the band and the 1-bit error taken as white
 44.75 dB, and three recorded attempts on the comparator dither reached
 45.48 dB at best (Design failures, section 20), so both rows stay pending with
-their best figures. 49 of the 60 mismatch samples read under 46 dB (44.07 to
-47.12 dB). The least over the band is the extreme of 768 runs and moves with
-the seeds: the model on this run's parameters with three other sets of three
-seeds (4 to 12) gave 44.29 to 45.32 dB at tt, 44.44 to 45.40 at ss_hot, 44.80
-to 45.57 at ss_cold, 45.37 to 46.06 at ff_hot and 44.30 to 45.66 at ff_cold,
-while the median over the band stayed within 0.1 dB. The fourth-order mode is
-the remedy, so far in the model only (section 3).
+their best figures. 40 of the 60 mismatch samples read under 46 dB (44.26 to
+46.90 dB). The least over the band is the extreme of 768 runs and moves with
+the seeds: the model on this run's parameters with the bench's seeds (1 to
+3) and three other sets of three (4 to 12) gave 44.68 to 45.38 dB at tt, 44.74
+to 45.61 at ss_hot, 45.38 to 45.84 at ss_cold, 44.88 to 45.92 at ff_hot and
+44.59 to 45.66 at ff_cold, while the median over the band stayed within
+0.05 dB. The fourth-order mode is the remedy, on transistors in the
+fourth-order rows below; its own SNDR rows are missed too.
 
 The stretch rows gate nothing. `sndr_stretch` (48 dB) is missed at every
-corner, with 44.29 dB (tt) at worst, and `image_stretch` (-66 dBFS) is
-missed in every mismatch sample, with -51.2 dBFS (ss_hot, sample 4) at worst.
+corner, with 44.59 dB (ff_cold) at worst, and `image_stretch` (-66 dBFS) is
+missed in every mismatch sample, with -51.55 dBFS (ss_hot, sample 4) at worst.
 The path image is now the loudest over the band's runs, and the worst tones
 carry a spur of the loop's own pattern on their image bin even with matched
 paths. The model's noise is an estimate from `.noise` (section 8 of the
@@ -149,7 +156,7 @@ modulator4-fast` on the same commit, made side by side with the CI run.
 | settling4 | integrator.settle_ns at M4 high | at most 20 ns | 16.22 ns (ss_hot) | transistors, extracted OTA | met |
 | phase_margin4 | loop.pm_deg at M4 high | at least 60 deg | 72.9 deg (ss_cold) | transistors, extracted OTA | met |
 | ota2_phase_margin | loop.pm_deg at stage 2 | at least 60 deg | 70.2 deg (ss_cold) | transistors, extracted OTA | met |
-| powerdown4 | powerdown.idda_ua at M4 high | at most 1 uA at ff_hot | 0.870 uA | transistors, extracted OTA | met |
+| powerdown4 | powerdown.idda_ua at M4 high | at most 1 uA at ff_hot | 0.870 uA (CI and `signoff sim`) | transistors, extracted OTA | met |
 | link_gain | cascade_step.link_gain | 0.45 to 0.55 | 0.496 to 0.505 | transistors, extracted OTA | met |
 | dac2_gain | cascade_step.dac2_gain | 0.9 to 1.1 | 0.998 to 1.000 | transistors, extracted OTA | met |
 
@@ -169,7 +176,7 @@ The cascode loops are broken at each cascode gate in the integrating phase
 (`benches/cascode.sp`); their unity-gain frequency is 135 to 194 MHz against
 the main loop's closed-loop bandwidth of 116 to 187 MHz. The leak row holds
 the loss that the OTA's 60 dB was budgeted for at the slow corners; over the
-mismatch samples the loss reaches 0.651% (ss_hot, sample 5), which no row
+mismatch samples the loss reaches 0.605% (ss_hot, sample 7), which no row
 holds. The planted fault with undersized CF reset switches is caught by that
 row, since `sndr` already misses without it.
 
@@ -200,11 +207,16 @@ dither do", the first with the fourth-order mode, took 23,265 s of CPU and
 4,085 s of wall time on 8 cores, about twice the 12,000 s and the 30 minutes
 that keep a 2-core machine inside CI's 120 minutes (pending `ci_cpu`).
 Resonator 2, its phase generator and comparator 2 are in the macro in both
-modes, so each whole-circuit run carries twice the devices: its transient
-took 1,730 to 1,840 s of CPU under CI's load in the second-order mode,
-against about 480 s before. The settings tried to cut it are in Design
-failures, section 31. Two runs of `make modulator4-fast` and one of `make
-overload4-burst` ran beside it.
+modes, so each whole-circuit run carries twice the devices. The run folders'
+"Transient analysis time" of 1,730 to 1,840 s in the second-order mode is
+elapsed time under CI's load, not CPU: eight 2 us runs side by side printed
+137 s against 123 s of user CPU and 139 s of wall. Run by hand beside up to
+four others, the whole-circuit run took 936 s of CPU at tt in the
+second-order mode and 1,059 s at ss_cold in the fourth (`/usr/bin/time` on
+the CI run's folders), so CI's nine whole-circuit runs take about 9,000 s
+alone. The settings tried to cut it are in Design failures, section 31. Two
+runs of `make modulator4-fast` and one of `make overload4-burst` ran beside
+that CI run.
 
 The benches simulate the drawn OTA from its capacitance-only extraction, with
 the fingers of each device merged into one (`make pex`, which runs
