@@ -74,7 +74,12 @@ figures whatever the cascade does: `signoff sim signoff/guarel.toml model
 --corner ss_cold` on a copy with the fault's patch applied read a leak of
 42.7% against the row's 0.7%. Every other failed row is a row of
 `signoff/pending`. `signoff/ota.toml` ended SIGNOFF PASS with its
-layout fault caught. Only SIGNOFF PASS is signed off.
+layout fault caught. Only SIGNOFF PASS is signed off. The next CI run, on "Documents on
+the present circuits: datasheet section 4 from the last CI run and the
+power-down runs, ...", with both fixes, gave the same figures, read
+0.011 uA of power-down current at ss_cold, caught all four planted faults,
+and ended SIGNOFF OPEN for `signoff/guarel.toml` (every failed row pending)
+and SIGNOFF PASS for `signoff/ota.toml`; its `.ci/run` exited 0.
 
 | Row | Figure | Limit | Worst value | Source | Status |
 |---|---|---|---|---|---|
@@ -205,7 +210,8 @@ Vds - Vdsat (sample 27) with 22.5 to 22.9 dB of gain.
 The run on "Co-simulated valid leaves 22 ns after the edge, as rst and the
 dither do", the first with the fourth-order mode, took 23,265 s of CPU and
 4,085 s of wall time on 8 cores, about twice the 12,000 s and the 30 minutes
-that keep a 2-core machine inside CI's 120 minutes (pending `ci_cpu`).
+that keep a 2-core machine inside CI's 120 minutes (pending `ci_cpu`). The next run, with the power-down
+bench's fix, took 20,940 s and 3,332 s.
 Resonator 2, its phase generator and comparator 2 are in the macro in both
 modes, so each whole-circuit run carries twice the devices. The run folders'
 "Transient analysis time" of 1,730 to 1,840 s in the second-order mode is
@@ -248,6 +254,8 @@ empty HOME on this machine (8 cores).
 | "Mismatch path deck at reltol 3e-4 and offset deck at a 1 ns step, for CI's CPU budget" (failed, see below) | 9,516 s | 1,273 s |
 | "Offset deck back to its 0.2 ns step limit" | 10,780 s | 1,434 s |
 | "README, datasheet and pending list name the last CI run; settling, leak and cascode figures of the new CF output switches" | 9,780 s | 1,317 s |
+| "Co-simulated valid leaves 22 ns after the edge, as rst and the dither do" (fourth-order mode; failed, see section 2) | 23,265 s | 4,085 s |
+| "Documents on the present circuits: datasheet section 4 from the last CI run and the power-down runs, ..." | 20,940 s | 3,332 s |
 
 In the second run the 60 mismatch runs took about 4,400 s and the five
 whole-circuit runs about 2,000 s, from the times of their run folders. The
